@@ -1,0 +1,45 @@
+sonrise start-up at full load from the disabled state
+
+.include circuits/sonrise.sp
+
+.param rload=120k
+.param ten=2u
+.param tstop=102u
+
+* SOURCES
+vbattery battery 0 {vdd}
+rbattery battery vbat 0.5
+vclock clock 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclock clock clk 50
+venable enable 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+renable enable en 1k
+vregulate reg_en 0 {vdd}
+vreference reference 0 0.6
+rreference reference vref 10k
+
+* DEVICE AND LOAD
+xdut vbat 0 clk en reg_en vref vout sonrise
+chold vout 0 1n
+vload vout load 0
+rload load 0 {rload}
+
+* DISABLED STATE
+* The chain sits a threshold per cell below vbat and the output has bled into the load.
+.ic v(vout)=0 v(xdut.xpump.n1)={vdd-0.8} v(xdut.xpump.n2)={vdd-1.6} v(xdut.xpump.n3)={vdd-2.2}
+
+.save v(clk) v(en) v(vbat) i(vbattery) v(vout) i(vload)
+.save v(xdut.phi1) v(xdut.phi2) v(xdut.phi1s) v(xdut.phi2s) v(xdut.sw1)
+.save v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.w1) v(xdut.xpump.w2)
+.save v(xdut.xpump.well1) v(xdut.xpump.well2) v(xdut.xpump.well3) v(xdut.xpump.well4) v(xdut.xpump.wellw1) v(xdut.xpump.wellw2)
+.save v(xdut.xpump.gate1) v(xdut.xpump.gate2) v(xdut.xpump.gate3) v(xdut.xpump.gate4) v(xdut.xpump.gatew1) v(xdut.xpump.gatew2)
+.save v(xdut.xpump.mid1) v(xdut.xpump.mid2) v(xdut.xpump.mid3) v(xdut.xpump.mid4)
+
+.tran 0.5n {tstop} uic
+
+.control
+set num_threads=1
+run
+source benches/probes.inc
+write startup.raw time clk en vbat ibat vout iload phi1 phi2 phi1s phi2s sw1 n1 n2 n3 w1 w2 well1 well2 well3 well4 wellw1 wellw2 gate1 gate2 gate3 gate4 gatew1 gatew2 mid1 mid2 mid3 mid4
+.endc
+.end
