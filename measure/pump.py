@@ -1,0 +1,192 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import waveform
+from .topology import DEVICES, SWITCHES, nodes
+from .waveform import MeasureError
+
+BAND = (5.76, 6.24)        # output band, V
+STEADY_CYCLE = 8           # first clock cycle after enable that is judged
+FINAL_WINDOW = 2e-6        # startup output mean, s
+CAPABILITY_PERIODS = 20
+
+VECTORS = {
+    "startup": ["clk", "en", "vbat", "vout"] + nodes(),
+    "regulation": ["clk", "en", "phi1", "vbat", "ibat", "vout", "iload"] + nodes(),
+    "capability": ["clk", "iout"],
+}
+
+
+@dataclass
+class Result:
+    figures: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)      # stdout lines without a figure
+    warnings: list = field(default_factory=list)   # stderr lines
+
+
+def node(vectors, name):
+    if name == "0":
+        return np.zeros_like(vectors["time"])
+    return vectors[name]
+
+
+# WELL BIAS
+
+def well_forward(vectors, start, stop, devices=DEVICES, switches=SWITCHES):
+    """Largest switch source or drain above its well: value, device, terminal, time."""
+    worst = None
+    for name, _, drain, _, source, body in devices:
+        if name not in switches:
+            continue
+        for terminal in (source, drain):
+            difference = node(vectors, terminal) - node(vectors, body)
+            value, when = waveform.peak(vectors["time"], difference, start, stop)
+            if worst is None or value > worst[0]:
+                worst = (value, name, terminal, when)
+    if worst is None:
+        raise MeasureError("no switch in the device table")
+    return worst
+
+
+# DEVICE STRESS
+
+def stress(vectors, start, stop, devices=DEVICES):
+    """Worst gate, drain-source and junction voltage: figure -> (value, device, time)."""
+    time = vectors["time"]
+    worst = {}
+    for name, kind, drain, gate, source, body in devices:
+        vd, vg, vs, vb = (node(vectors, n) for n in (drain, gate, source, body))
+        high, low = np.maximum(vd, vs), np.minimum(vd, vs)
+        if kind == "p":
+            gate_stress = high - vg
+            junction = vb - low  # well to substrate is held by the w2 peak
+        elif kind == "n":
+            gate_stress = vg - low
+            junction = high - vb
+        else:
+            raise MeasureError(f"{name}: unknown type {kind}")
+        checks = {
+            "stress_vgs_max": gate_stress,
+            "stress_vds_max": np.abs(vd - vs),
+            "stress_junction_max": junction,
+        }
+        for figure, signal in checks.items():
+            value, when = waveform.peak(time, signal, start, stop)
+            if figure not in worst or value > worst[figure][0]:
+                worst[figure] = (value, name, when)
+    return worst
+
+
+def add_stress(result, vectors, start, stop):
+    value, switch, terminal, when = well_forward(vectors, start, stop)
+    result.figures["well_forward_max"] = value
+    result.notes.append(f"worst well_forward_max: {switch} at {terminal}, {when * 1e6:.4f} us")
+
+    for figure, (value, device, when) in stress(vectors, start, stop).items():
+        result.figures[figure] = value
+        result.notes.append(f"worst {figure}: {device} at {when * 1e6:.4f} us")
+
+    end = vectors["time"][-1]
+    result.figures["w2_peak"] = waveform.peak(vectors["time"], vectors["w2"], start, end)[0]
+
+
+# BENCHES
+
+def steady_start(vectors):
+    time, vbat = vectors["time"], vectors["vbat"]
+    enable = waveform.enable_time(time, vectors["en"], vbat)
+    edges = waveform.clock_edges(time, vectors["clk"], vbat, enable)
+    return enable, edges, waveform.cycle_start(edges, STEADY_CYCLE)
+
+
+def regulation(vectors):
+    result = Result()
+    time, vbat, vout = vectors["time"], vectors["vbat"], vectors["vout"]
+    end = time[-1]
+    enable, edges, steady = steady_start(vectors)
+
+    # BURSTS
+    pulses = waveform.rising_edges(time, vectors["phi1"], vbat / 2, 0.1 * vbat)
+    pulses = pulses[pulses > enable]
+    starts = waveform.burst_starts(pulses, waveform.period(edges))
+    starts = starts[starts >= steady]
+    if starts.size < 2:
+        raise MeasureError(f"{starts.size} bursts in the steady window, need at least two")
+    first, last = starts[0], starts[-1]
+    result.figures["bursts"] = int(starts.size)
+
+    # OUTPUT
+    result.figures["vout_min"] = -waveform.peak(time, -vout, steady, end)[0]
+    result.figures["vout_max"] = waveform.peak(time, vout, steady, end)[0]
+    low = -waveform.peak(time, -vout, first, last)[0]
+    result.figures["ripple_pp"] = waveform.peak(time, vout, first, last)[0] - low
+
+    # POWER
+    ibat = vectors["ibat"]
+    result.figures["i_supply_ua"] = waveform.mean(time, ibat, first, last) * 1e6
+    supplied = waveform.integral(time, vbat * ibat, first, last)
+    delivered = waveform.integral(time, vout * vectors["iload"], first, last)
+    if supplied <= 0:
+        raise MeasureError("no energy drawn from vbat in the measuring window")
+    result.figures["efficiency_pct"] = 100 * delivered / supplied
+
+    add_stress(result, vectors, steady, end)
+    return result
+
+
+def settling_time(time, vout, start):
+    """First time after start from which vout stays inside the band, or None."""
+    low, high = BAND
+    outside = (vout < low) | (vout > high)
+    if outside[-1]:
+        return None
+    late = np.flatnonzero(outside & (time >= start))
+    if late.size == 0:
+        return start
+
+    # Interpolate the last entry into the band.
+    index = late[-1]
+    edge = low if vout[index] < low else high
+    fraction = (edge - vout[index]) / (vout[index + 1] - vout[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def startup(vectors):
+    result = Result()
+    time, vout = vectors["time"], vectors["vout"]
+    end = time[-1]
+    enable, _, steady = steady_start(vectors)
+
+    if end - FINAL_WINDOW < enable:
+        raise MeasureError("run ends less than 2 us after enable")
+    result.figures["vout_final"] = waveform.mean(time, vout, end - FINAL_WINDOW, end)
+
+    settled = settling_time(time, vout, enable)
+    if settled is None:
+        result.warnings.append("vout is outside 5.76 to 6.24 V at the end of the run, startup_us not printed")
+    else:
+        result.figures["startup_us"] = (settled - enable) * 1e6
+
+    add_stress(result, vectors, steady, end)
+    return result
+
+
+def capability(vectors):
+    result = Result()
+    time, clock = vectors["time"], vectors["clk"]
+
+    # The capability rawfile has no vbat vector, so the clock's own swing sets the level.
+    low, high = clock.min(), clock.max()
+    if high - low <= 0:
+        raise MeasureError("clk does not switch")
+    edges = waveform.rising_edges(time, clock, (low + high) / 2, 0.1 * (high - low))
+    if edges.size < CAPABILITY_PERIODS + 1:
+        raise MeasureError(f"{edges.size} rising clock edges, need {CAPABILITY_PERIODS + 1}")
+
+    start, stop = edges[-CAPABILITY_PERIODS - 1], edges[-1]
+    result.figures["iout_ua"] = waveform.mean(time, vectors["iout"], start, stop) * 1e6
+    return result
+
+
+BENCHES = {"startup": startup, "regulation": regulation, "capability": capability}

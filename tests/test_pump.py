@@ -1,0 +1,209 @@
+import numpy as np
+import pytest
+
+import helpers
+from helpers import PERIOD, dip, write_raw
+from measure import pump
+
+ENABLE = helpers.ENABLE_DELAY + helpers.EDGE / 2
+STEADY = helpers.clock_crossing(8)
+
+
+# REGULATION
+
+def test_regulation_known_record(tmp_path, run):
+    code, figures, _, _ = run("regulation", write_raw(tmp_path / "r.raw", helpers.regulation_record()))
+    assert code == 0
+    assert figures["bursts"] == 4
+    assert figures["ripple_pp"] == pytest.approx(0.080, rel=0.01)
+    assert figures["vout_min"] == pytest.approx(5.90, abs=1e-6)
+    assert figures["vout_max"] == pytest.approx(6.04, abs=1e-6)
+    assert figures["i_supply_ua"] == pytest.approx(150.0, rel=0.01)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 6.0 * 50 / (3.0 * 150), rel=0.01)
+
+
+def test_regulation_quiet_stress(tmp_path, run):
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", helpers.regulation_record()))
+    assert code == 0
+    assert figures["well_forward_max"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["stress_vgs_max"] == pytest.approx(3.4)
+    assert figures["stress_vds_max"] == pytest.approx(3.4)
+    assert figures["stress_junction_max"] == pytest.approx(6.5)
+    assert figures["w2_peak"] == pytest.approx(6.4)
+    assert "worst stress_vgs_max: msw2" in out
+
+
+def test_regulation_one_burst_fails(tmp_path, run):
+    record = helpers.regulation_record(burst_cycles=(12,))
+    code, figures, out, err = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code != 0 and out == "" and "bursts" in err
+
+
+def test_regulation_without_enable_fails(tmp_path, run):
+    record = helpers.regulation_record()
+    record["en"][:] = 0.0
+    code, _, out, err = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code != 0 and out == "" and "en" in err
+
+
+def test_regulation_too_few_cycles_fails(tmp_path, run):
+    record = helpers.regulation_record()
+    keep = record["time"] < helpers.clock_crossing(7) + PERIOD / 2
+    record = {name: values[keep] for name, values in record.items()}
+    code, _, out, err = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code != 0 and out == "" and "cycles" in err
+
+
+# WELL FORWARD BIAS
+
+@pytest.mark.parametrize("drain_forward, source_forward, worst", [
+    (0.25, 0.40, "ms4 at n3"),
+    (0.40, 0.25, "ms1 at n1"),
+])
+def test_well_forward_worst(tmp_path, run, drain_forward, source_forward, worst):
+    record = helpers.regulation_record()
+    time = record["time"]
+
+    # ms1 drain n1 above well1, then ms4 source n3 above well4 (vout stays lower)
+    record["well1"] = dip(record["well1"], time, 2.0e-6, 20e-9, 4.0 - drain_forward)
+    record["well4"] = dip(record["well4"], time, 4.0e-6, 20e-9, 6.3 - source_forward)
+
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["well_forward_max"] == pytest.approx(0.40, abs=1e-9)
+    assert f"worst well_forward_max: {worst}" in out
+
+
+def test_well_forward_ignores_early_cycles(tmp_path, run):
+    record = helpers.regulation_record()
+    time = record["time"]
+    record["well2"] = dip(record["well2"], time, STEADY - 3 * PERIOD, 20e-9, 4.0)
+    record["well1"] = dip(record["well1"], time, 2.0e-6, 20e-9, 3.75)
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["well_forward_max"] == pytest.approx(0.25, abs=1e-9)
+    assert "worst well_forward_max: ms1 at n1" in out
+
+
+# DEVICE STRESS
+
+@pytest.mark.parametrize("gate2, gate4, worst", [(0.5, 1.3, "ms4"), (0.0, 1.8, "ms2")])
+def test_gate_stress_on_pump_table(tmp_path, run, gate2, gate4, worst):
+    record = helpers.regulation_record()
+    time = record["time"]
+    record["gate2"] = dip(record["gate2"], time, 2.0e-6, 20e-9, gate2)
+    record["gate4"] = dip(record["gate4"], time, 4.0e-6, 20e-9, gate4)
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["stress_vgs_max"] == pytest.approx(5.0)
+    assert f"worst stress_vgs_max: {worst} " in out
+
+
+PAIR = (
+    ("pa", "p", "da", "ga", "sa", "ba"),
+    ("pb", "p", "db", "gb", "sb", "bb"),
+)
+
+
+def pair_record(first, second):
+    """Two p devices at rest, each with a gate, a channel and a well event of size x."""
+    time = np.arange(0, 201) * 1e-9
+    vectors = {"time": time}
+    for device, start, size in (("a", 20e-9, first), ("b", 110e-9, second)):
+        drain, gate, source, body = (np.full_like(time, level) for level in (4.0, 3.0, 3.5, 4.5))
+        event = lambda offset: (time >= start + offset) & (time < start + offset + 10e-9)
+        gate[event(0)] = 4.0 - size           # vgs = x
+        source[event(30e-9)] = 4.0 + size     # vds = x, with the gate raised along
+        gate[event(30e-9)] = 3.0 + size
+        body[event(60e-9)] = 4.5 + size       # junction = x + 1 against the source
+        vectors.update({f"d{device}": drain, f"g{device}": gate, f"s{device}": source, f"b{device}": body})
+    return vectors
+
+
+@pytest.mark.parametrize("first, second, worst", [(4.5, 5.0, "pb"), (5.0, 4.5, "pa")])
+def test_stress_worst_in_both_orders(first, second, worst):
+    vectors = pair_record(first, second)
+    found = pump.stress(vectors, 0.0, vectors["time"][-1], devices=PAIR)
+    assert found["stress_vgs_max"][:2] == (pytest.approx(5.0), worst)
+    assert found["stress_vds_max"][:2] == (pytest.approx(5.0), worst)
+    assert found["stress_junction_max"][:2] == (pytest.approx(6.0), worst)
+
+
+def test_p_device_stress():
+    time = np.array([0.0, 1e-9, 2e-9])
+    levels = {"d": 4.0, "g": 3.0, "s": -1.0, "b": 4.5}
+    vectors = {"time": time, **{name: np.full(3, level) for name, level in levels.items()}}
+    devices = (("mp", "p", "d", "g", "s", "b"),)
+    found = pump.stress(vectors, 0.0, 2e-9, devices=devices)
+    assert found["stress_vgs_max"][0] == pytest.approx(1.0)
+    assert found["stress_vds_max"][0] == pytest.approx(5.0)
+    assert found["stress_junction_max"][0] == pytest.approx(5.5)
+
+
+def test_n_device_stress():
+    time = np.array([0.0, 1e-9, 2e-9])
+    vectors = {"time": time, "d": np.full(3, 3.0), "g": np.full(3, 5.2), "s": np.full(3, 0.2)}
+    devices = (("mn", "n", "d", "g", "s", "0"),)
+    found = pump.stress(vectors, 0.0, 2e-9, devices=devices)
+    assert found["stress_vgs_max"][0] == pytest.approx(5.0)
+    assert found["stress_vds_max"][0] == pytest.approx(2.8)
+    assert found["stress_junction_max"][0] == pytest.approx(3.0)
+
+
+# STARTUP
+
+def exponential(time):
+    return np.where(time < ENABLE, 2.8, 5.9 - 3.1 * np.exp(-(time - ENABLE) / 4e-6))
+
+
+def test_startup_exponential(tmp_path, run):
+    code, figures, _, _ = run("startup", write_raw(tmp_path / "s.raw", helpers.startup_record(exponential)))
+    assert code == 0
+    assert figures["startup_us"] == pytest.approx(4 * np.log(3.1 / 0.14), rel=5e-3)
+    final = 5.9 - 3.1 * 2.0 * (np.exp(-(18e-6 - ENABLE) / 4e-6) - np.exp(-(20e-6 - ENABLE) / 4e-6))
+    assert figures["vout_final"] == pytest.approx(final, abs=1e-4)
+    assert "well_forward_max" in figures and "stress_vgs_max" in figures
+
+
+def test_startup_overshoot_counts_last_entry(tmp_path, run):
+    ramp = lambda time: np.interp(time, [ENABLE, 10e-6, 12e-6], [3.0, 6.4, 6.0])
+    code, figures, _, _ = run("startup", write_raw(tmp_path / "s.raw", helpers.startup_record(ramp)))
+    assert code == 0
+    assert figures["startup_us"] == pytest.approx(10.8 - ENABLE * 1e6, rel=1e-3)
+
+
+def test_startup_not_settled_omits_only_that_figure(tmp_path, run):
+    low = lambda time: np.where(time < ENABLE, 2.8, 5.5)
+    code, figures, _, err = run("startup", write_raw(tmp_path / "s.raw", helpers.startup_record(low)))
+    assert code == 0
+    assert "startup_us" not in figures and "startup_us" in err
+    assert figures["vout_final"] == pytest.approx(5.5)
+    assert "stress_junction_max" in figures
+
+
+def test_startup_already_in_band(tmp_path, run):
+    steady = lambda time: np.full_like(time, 6.1)
+    code, figures, _, _ = run("startup", write_raw(tmp_path / "s.raw", helpers.startup_record(steady)))
+    assert code == 0
+    assert figures["startup_us"] == 0.0
+
+
+def test_startup_ignores_early_forward_bias(tmp_path, run):
+    record = helpers.startup_record(exponential)
+    record["well3"] = dip(record["well3"], record["time"], STEADY - 2 * PERIOD, 20e-9, 4.0)
+    code, figures, _, _ = run("startup", write_raw(tmp_path / "s.raw", record))
+    assert code == 0
+    assert figures["well_forward_max"] == pytest.approx(0.0, abs=1e-9)
+
+
+# CAPABILITY
+
+def test_capability_last_whole_periods(tmp_path, run):
+    code, figures, _, _ = run("capability", write_raw(tmp_path / "c.raw", helpers.capability_record()))
+    assert code == 0
+    assert figures == {"iout_ua": pytest.approx(30.0, rel=0.01)}
+
+
+def test_capability_too_short_fails(tmp_path, run):
+    code, _, out, _ = run("capability", write_raw(tmp_path / "c.raw", helpers.capability_record(periods=15)))
+    assert code != 0 and out == ""
