@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import waveform
-from .topology import DEVICES, SWITCHES, nodes
+from .topology import AHEAD, DEVICES, SWITCHES, nodes
 from .waveform import MeasureError
 
 BAND = (5.76, 6.24)        # output band, V
@@ -78,6 +78,16 @@ def stress(vectors, start, stop, devices=DEVICES):
     return worst
 
 
+def well_below_ahead(vectors, start, stop, pairs=AHEAD):
+    """Largest mean of (node two ahead - well) over the window: value, well."""
+    worst = None
+    for well, ahead in pairs:
+        value = waveform.mean(vectors["time"], node(vectors, ahead) - node(vectors, well), start, stop)
+        if worst is None or value > worst[0]:
+            worst = (value, well)
+    return worst
+
+
 def add_stress(result, vectors, start, stop):
     value, switch, terminal, when = well_forward(vectors, start, stop)
     result.figures["well_forward_max"] = value
@@ -130,6 +140,10 @@ def regulation(vectors):
     if supplied <= 0:
         raise MeasureError("no energy drawn from vbat in the measuring window")
     result.figures["efficiency_pct"] = 100 * delivered / supplied
+
+    value, well = well_below_ahead(vectors, first, last)
+    result.figures["well_below_ahead_max"] = value
+    result.notes.append(f"worst well_below_ahead_max: {well}")
 
     add_stress(result, vectors, steady, end)
     return result

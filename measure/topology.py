@@ -53,3 +53,11 @@ def nodes(devices=DEVICES):
             if node != "0" and node not in found:
                 found.append(node)
     return found
+
+# Wells biased from the node two cells ahead: well, that node
+AHEAD = (
+    ("well1", "n3"),
+    ("well2", "vout"),
+    ("well3", "w1"),
+    ("well4", "w2"),
+)

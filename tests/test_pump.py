@@ -207,3 +207,26 @@ def test_capability_last_whole_periods(tmp_path, run):
 def test_capability_too_short_fails(tmp_path, run):
     code, _, out, _ = run("capability", write_raw(tmp_path / "c.raw", helpers.capability_record(periods=15)))
     assert code != 0 and out == ""
+
+
+# WELL AGAINST THE NODE TWO AHEAD
+
+@pytest.mark.parametrize("low_first, low_second, worst", [(0.6, 0.2, "well1"), (0.2, 0.6, "well3")])
+def test_well_below_ahead_worst_in_both_orders(low_first, low_second, worst):
+    time = np.linspace(0, 1e-6, 101)
+    vectors = {"time": time}
+    for well, ahead in (("well1", "n3"), ("well3", "w1")):
+        vectors[ahead] = np.full_like(time, 6.0)
+    vectors["well1"] = 6.0 - low_first * (time >= 0.5e-6) * 2      # below for half the window
+    vectors["well3"] = 6.0 - low_second * (time >= 0.5e-6) * 2
+    pairs = (("well1", "n3"), ("well3", "w1"))
+    value, name = pump.well_below_ahead(vectors, 0.0, 1e-6, pairs=pairs)
+    assert name == worst
+    assert value == pytest.approx(max(low_first, low_second), rel=0.03)
+
+
+def test_well_above_ahead_is_negative():
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time, "n3": np.full_like(time, 6.0), "well1": np.full_like(time, 6.5)}
+    value, _ = pump.well_below_ahead(vectors, 0.0, 1e-6, pairs=(("well1", "n3"),))
+    assert value == pytest.approx(-0.5)

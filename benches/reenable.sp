@@ -1,0 +1,34 @@
+sonrise repeated enables from the upper trip with no load
+
+.include circuits/sonrise.sp
+
+* SOURCES
+* en falls for 1 us every 10 us, so the comparator is woken four times.
+vbattery battery 0 {vdd}
+rbattery battery vbat 0.5
+vclock clock 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclock clock clk 50
+venable enable 0 pulse(0 {vdd} 200n 1n 1n 8.8u 10u)
+renable enable en 1k
+vregulate reg_en 0 {vdd}
+vreference reference 0 0.6
+rreference reference vref 10k
+
+* DEVICE AND LOAD
+xdut vbat 0 clk en reg_en vref vout sonrise
+chold vout 0 1n
+
+.ic v(vout)=6.05 v(xdut.div)=0.605 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)={vdd+1.2} v(xdut.xpump.n3)={vdd+2.4}
++ v(xdut.xpump.w1)=7.5 v(xdut.xpump.w2)=9 v(xdut.xpump.well1)={vdd+2.4} v(xdut.xpump.well2)=6.3 v(xdut.xpump.well3)=7.5 v(xdut.xpump.well4)=9
++ v(xdut.xpump.wellw1)=7.5 v(xdut.xpump.wellw2)=9
+
+.save v(vout) v(xdut.phi1)
+.tran 0.5n 40u uic
+
+.meas tran vout_peak max v(vout) from=200n to=40u
+.control
+set num_threads=1
+run
+echo "reenable_vout_max = $&vout_peak"
+.endc
+.end

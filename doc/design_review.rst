@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second reading of the plan and the
+specification added five more cases. Each case below was worked by hand against the kit's model
+parameters. The last column names the row or bench in this repository that now covers it. Rows
+are in ``signoff/sonrise.toml`` (the project's own) or in the locked limits.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Wells overrun in regulation above about 2.6 V of battery: at tt n2 peaks near 6.8 V against
+       wells at 6.0 V, and at ff_hot n3 (cell 1's well) falls below vbat.
+     - blocks well rows
+     - Every pump cell has a well keeper that holds its well at the highest of the switch's source,
+       its drain and the node two cells ahead. The well cells hold theirs at the higher of their
+       own source and drain.
+     - ``well_forward`` (3 corners, both loads), ``switch_well_free_running``
+   * - The bias transistor parks the switch gate one threshold above its own gate node, not at the
+       drain, so the drive at ss_cold is near zero.
+     - blocks capability and start-up at ss_cold
+     - Cells 2, 3 and the output cell are sized from the parked gate (40 um switches, 0.5 pF boost).
+       Cell 1 has its gate driven by an inverter from sw1 (see the second review, case 2).
+     - ``switch_on_resistance`` at ss_cold, ``capability``
+   * - Start-up at full load forward-biases wells for 150 cycles or more, because vout climbs into
+       1 nF for about 30 us.
+     - blocks ``well_forward_startup``
+     - The keeper of the first case. The start-up bench starts from the settled disabled state.
+     - ``well_forward_startup`` (3 corners)
+   * - Gate oxide over 5.5 V on bias transistors (2 Vphi at 3.6 V) and on the w2 cell.
+     - device wear-out
+     - Every whole-circuit bench prints the largest gate, drain and junction voltage of the pump's
+       5 V devices and the peak of w2, held to the stress table as rows of the project.
+     - ``stress_gate``, ``stress_gate_startup``, ``stress_drain``, ``stress_junction``,
+       ``highest_node``
+   * - A latch transparent while clk is low cuts or starts a runt phi2.
+     - degrades margin
+     - A flip-flop samples the comparator once per cycle and the gating acts ahead of the non-overlap
+       stage, with both main clocks parked low when a cycle is skipped.
+     - clock bench, comparator edge swept across a whole period (``clock_runts``)
+   * - Free-running mode overstresses devices at 3.6 V.
+     - device damage on misuse
+     - reg_en = 0 is allowed only while w2 stays under 13.5 V (vbat up to 2.6 V with at least 30 uA
+       of load), stated as an absolute limit in the README.
+     - agreement bench prints the peak of w2 (not built yet, listed in ``signoff/pending``)
+   * - A 40 us no-load regulation run holds about one burst at ff_hot, so its figures come from the
+       initial state.
+     - false pass
+     - No-load runs last 150 us, and the measurement fails when it sees fewer than two bursts.
+     - ``tests/test_pump.py`` (a one-burst record must fail), ``regulation``
+   * - Breakdown figures in the budget were those of the tt corner only.
+     - degrades margin
+     - Budget corrected. The w2 peak is held to 13.5 V, under the 14.9 V n-well breakdown at ss.
+     - ``highest_node``
+   * - Pump-law numbers disagreed, so Ron under 1 kOhm was not enough at the low MIM corner.
+     - degrades margin on capability
+     - Ron under 750 Ohm at ss_cold and 45 % clock duty.
+     - ``switch_on_resistance`` (bench at 45 % duty)
+   * - Divider units of minimum width give 1.6 % ratio mismatch at 3 sigma.
+     - degrades the mismatch rows
+     - 1.41 um units, 0.8 % at 3 sigma, and the resistor's voltage coefficient in the error budget.
+     - ``vout_low_mismatch``, ``vout_high_mismatch``, ratio bench
+   * - Ripple at ff_hot is thin (87 to 113 mV of 120 mV), set by pump current times decision
+       latency.
+     - degrades margin on ripple
+     - Comparator decision under 60 ns at ff_hot. The main-clock swing limiter stays in reserve.
+     - ``ripple`` at ff_hot, comparator delay row
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - Bias transistors see about 6.9 V gate to source at 3.6 V (2 Vphi at each phase start).
+     - device wear-out
+     - Still open. The stress rows show it at tt and ff_hot. The main-clock swing limiter is not in
+       this cut.
+     - ``stress_gate``, ``stress_gate_startup``, listed in ``signoff/pending``
+   * - Cell 1's switch cannot turn on at ss_cold, because a boosted gate parked near n1 needs more
+       than one battery of boost, and with Mb1's gate on n2 the gate floats when free-running.
+     - blocks capability at ss_cold
+     - Fixed. Cell 1's gate is driven by an inverter on sw1 (an nfet to vss, with the bias
+       transistor to n1 as its pull-up), so the switch sees the whole battery as drive.
+     - ``switch_on_resistance`` (``ron_first_ohm`` printed), ``capability``
+   * - The plan's keeper ties the well to n(k) whenever n(k) is above n(k-1), overriding the
+       high-resistance bias from two cells ahead, so the specification's technique is missing.
+     - technique missing
+     - Fixed. The keeper is a two-level maximum, and the node two cells ahead reaches the well through
+       one on-switch whenever it is the highest of the three.
+     - ``well_ahead`` row at 2.5 V
+   * - Rows that the specification holds on the extracted pump are judged on the schematic.
+     - rows judged on the wrong netlist
+     - Not built yet. The pump layout, its analog configuration and the extracted runs are listed in
+       ``signoff/pending``.
+     - ``signoff/pending``
+   * - Repeated enables can ratchet the output above its band while the comparator wakes.
+     - output over its band
+     - Fixed. The decision flip-flops are reset to skip while en is low, and the decision is held at
+       skip for the first two cycles after enable.
+     - ``reenable`` bench at ff_hot
