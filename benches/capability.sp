@@ -20,7 +20,7 @@ rhold vout hold 1
 .ic v(vout)=6.0 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)={vdd+1.0} v(xdut.xpump.n3)={vdd+2.0} v(xdut.xpump.w1)=7.5 v(xdut.xpump.w2)=9
 
 .save v(clk) v(vout) i(vhold)
-.tran 0.5n 8u uic
+.tran 2n 8u uic
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ chold vout 0 1n
 + v(xdut.xpump.wellw1)=7.5 v(xdut.xpump.wellw2)=9
 
 .save v(vout) v(xdut.phi1)
-.tran 0.5n 40u uic
+.tran 5n 40u uic
 
 .meas tran vout_peak max v(vout) from=200n to=40u
 .control

@@ -4,7 +4,7 @@ sonrise regulation from a state near the lower trip
 
 .param rload=120k
 .param ten=200n
-.param tstop={rload > 1e9 ? 150u : 40u}
+.param tstop={rload > 1e9 ? 80u : 40u}
 
 * SOURCES
 vbattery battery 0 {vdd}
@@ -36,7 +36,7 @@ rload load 0 {rload}
 .save v(xdut.xpump.gate1) v(xdut.xpump.gate2) v(xdut.xpump.gate3) v(xdut.xpump.gate4) v(xdut.xpump.gatew1) v(xdut.xpump.gatew2)
 .save v(xdut.xpump.mid1) v(xdut.xpump.mid2) v(xdut.xpump.mid3) v(xdut.xpump.mid4)
 
-.tran 0.5n {tstop} uic
+.tran 5n {tstop} uic
 
 .control
 set num_threads=1

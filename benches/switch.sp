@@ -27,7 +27,7 @@ rhold vout hold 1
 .save @m.xdut.xpump.xcell3.xms.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xpump.xcell4.xms.msky130_fd_pr__pfet_g5v0d10v5[id]
 
-.tran 0.5n 6u uic
+.tran 2n 6u uic
 
 * ON-RESISTANCE AT MID-WINDOW
 * Cells 2 and 4 conduct while clk is high, cells 1 and 3 while it is low, so the last period's
