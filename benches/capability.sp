@@ -17,7 +17,8 @@ xdut vbat 0 clk en 0 vref vout sonrise
 vhold hold 0 6.0
 rhold vout hold 1
 
-.ic v(vout)=6.0 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)={vdd+1.0} v(xdut.xpump.n3)={vdd+2.0} v(xdut.xpump.w1)=7.5 v(xdut.xpump.w2)=9
+.param vstart=6.0
+.include benches/near_trip.inc
 
 .save v(clk) v(vout) i(vhold)
 .tran 2n 8u uic

@@ -287,31 +287,18 @@ while run le 3
   * Hold counts the whole clock cycles from en rising to the first phi1.
   let hmin = $holdmin_s
   let hmax = $holdmax_s
-  let enlist = vector(2)
-  let enlist[0] = 0
-  let enlist[1] = 0
-  if run eq 1
-    let enlist[0] = 240n
-  end
-  if run eq 2
-    let enlist[0] = 260n
-    let enlist[1] = 1.44u
-  end
-  if run eq 3
-    let enlist[0] = 240n
-  end
   let clkhi = v(clk) gt v50
   let clkup = clkhi[1,np-1]*(1-clkhi[0,np-2])
-  let j = 0
-  while j lt 2
-    let te = enlist[j]
-    if te gt 0
-      meas tran tfirst when v(phi1)=v50 rise=1 td=te > /dev/null
-      let inhold = (time[1,np-1] gt te)*(time[1,np-1] lt tfirst)
-      let hold = floor(mean(clkup*inhold)*(np-1) + 0.5) - 1
-      let hmin = min(hmin, hold)
-      let hmax = max(hmax, hold)
-    end
+  let enhi = v(en) gt v50
+  let ner = floor(mean(enhi[1,np-1]*(1-enhi[0,np-2]))*(np-1) + 0.5)
+  let j = 1
+  while j le ner
+    meas tran te when v(en)=v50 rise=$&j > /dev/null
+    meas tran tfirst when v(phi1)=v50 rise=1 td=te > /dev/null
+    let inhold = (time[1,np-1] gt te)*(time[1,np-1] lt tfirst)
+    let hold = floor(mean(clkup*inhold)*(np-1) + 0.5) - 1
+    let hmin = min(hmin, hold)
+    let hmax = max(hmax, hold)
     let j = j + 1
   end
   let inpark = (time ge pa)*(time le pb)
@@ -364,6 +351,13 @@ while run le 3
     meas tran iavg avg i(vbat) from=1.15u to=1.55u > /dev/null
     let isk = -iavg
     set iskip_s = "$&isk"
+  end
+
+  * A run without two whole cycles has nothing to judge, so its timing figures fail.
+  if min(n_phi1, n_phi2) lt 2
+    let gapmin = 0
+    let onmin = 0
+    let nestmin = 0
   end
 
   * RUN TOTALS

@@ -18,9 +18,8 @@ rreference reference vref 10k
 xdut vbat 0 clk en reg_en vref vout sonrise
 chold vout 0 1n
 
-.ic v(vout)=6.05 v(xdut.div)=0.605 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)={vdd+1.2} v(xdut.xpump.n3)={vdd+2.4}
-+ v(xdut.xpump.w1)=7.5 v(xdut.xpump.w2)=9 v(xdut.xpump.well1)={vdd+2.4} v(xdut.xpump.well2)=6.3 v(xdut.xpump.well3)=7.5 v(xdut.xpump.well4)=9
-+ v(xdut.xpump.wellw1)=7.5 v(xdut.xpump.wellw2)=9
+.param vstart=6.05
+.include benches/near_trip.inc
 
 .save v(vout) v(xdut.phi1)
 .tran 5n 40u uic

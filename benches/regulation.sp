@@ -23,11 +23,8 @@ chold vout 0 1n
 vload vout load 0
 rload load 0 {rload}
 
-* STATE NEAR THE LOWER TRIP
-* Levels from a typical burst, so the first cycles look like those of steady skip mode.
-.ic v(vout)=5.99 v(xdut.div)=0.599 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)={vdd+1.2} v(xdut.xpump.n3)={vdd+2.4}
-+ v(xdut.xpump.w1)=7.5 v(xdut.xpump.w2)=9 v(xdut.xpump.well1)={vdd+2.4} v(xdut.xpump.well2)=6.3 v(xdut.xpump.well3)=7.5 v(xdut.xpump.well4)=9
-+ v(xdut.xpump.wellw1)=7.5 v(xdut.xpump.wellw2)=9
+.param vstart=5.99
+.include benches/near_trip.inc
 
 .save v(clk) v(en) v(vbat) i(vbattery) v(vout) i(vload)
 .save v(xdut.phi1) v(xdut.phi2) v(xdut.phi1s) v(xdut.phi2s) v(xdut.sw1)

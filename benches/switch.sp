@@ -17,7 +17,8 @@ xdut vbat 0 clk en 0 vref vout sonrise
 vhold hold 0 6.0
 rhold vout hold 1
 
-.ic v(vout)=6.0 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)={vdd+1.0} v(xdut.xpump.n3)={vdd+2.0} v(xdut.xpump.w1)=7.5 v(xdut.xpump.w2)=9
+.param vstart=6.0
+.include benches/near_trip.inc
 
 .save v(vbat) v(vout) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3)
 .save v(xdut.xpump.gate1) v(xdut.xpump.gate2) v(xdut.xpump.gate3) v(xdut.xpump.gate4)
@@ -29,25 +30,26 @@ rhold vout hold 1
 
 .tran 2n 6u uic
 
-* ON-RESISTANCE AT MID-WINDOW
-* Cells 2 and 4 conduct while clk is high, cells 1 and 3 while it is low, so the last period's
-* mid points are fixed by the bench clock.
-.meas tran a1 find v(vbat) at=5.973u
-.meas tran b1 find v(xdut.xpump.n1) at=5.973u
-.meas tran i1 find i(@m.xdut.xpump.xcell1.xms.msky130_fd_pr__pfet_g5v0d10v5[id]) at=5.973u
-.meas tran a2 find v(xdut.xpump.n1) at=5.923u
-.meas tran b2 find v(xdut.xpump.n2) at=5.923u
-.meas tran i2 find i(@m.xdut.xpump.xcell2.xms.msky130_fd_pr__pfet_g5v0d10v5[id]) at=5.923u
-.meas tran a3 find v(xdut.xpump.n2) at=5.973u
-.meas tran b3 find v(xdut.xpump.n3) at=5.973u
-.meas tran i3 find i(@m.xdut.xpump.xcell3.xms.msky130_fd_pr__pfet_g5v0d10v5[id]) at=5.973u
-.meas tran a4 find v(xdut.xpump.n3) at=5.923u
-.meas tran b4 find v(vout) at=5.923u
-.meas tran i4 find i(@m.xdut.xpump.xcell4.xms.msky130_fd_pr__pfet_g5v0d10v5[id]) at=5.923u
 
 .control
 set num_threads=1
 run
+
+* ON-RESISTANCE AT MID-WINDOW
+* Cells 2 and 4 conduct while clk is high, cells 1 and 3 while it is low, so the last period's
+* mid points are fixed by the bench clock.
+meas tran a1 find v(vbat) at=5.973u
+meas tran b1 find v(xdut.xpump.n1) at=5.973u
+meas tran i1 find @m.xdut.xpump.xcell1.xms.msky130_fd_pr__pfet_g5v0d10v5[id] at=5.973u
+meas tran a2 find v(xdut.xpump.n1) at=5.923u
+meas tran b2 find v(xdut.xpump.n2) at=5.923u
+meas tran i2 find @m.xdut.xpump.xcell2.xms.msky130_fd_pr__pfet_g5v0d10v5[id] at=5.923u
+meas tran a3 find v(xdut.xpump.n2) at=5.973u
+meas tran b3 find v(xdut.xpump.n3) at=5.973u
+meas tran i3 find @m.xdut.xpump.xcell3.xms.msky130_fd_pr__pfet_g5v0d10v5[id] at=5.973u
+meas tran a4 find v(xdut.xpump.n3) at=5.923u
+meas tran b4 find v(vout) at=5.923u
+meas tran i4 find @m.xdut.xpump.xcell4.xms.msky130_fd_pr__pfet_g5v0d10v5[id] at=5.923u
 
 let ron1 = abs((a1 - b1) / i1)
 let ron2 = abs((a2 - b2) / i2)

@@ -1,0 +1,63 @@
+Design notes
+============
+
+Each note gives what failed, its cause and the fix. Figures are from schematic runs of the named
+bench and corner.
+
+Pump chain
+----------
+
+- The well cells had their wells on their own drains. Free-running into 120 kOhm at tt (pump driven
+  by bench clocks) the source of the w1 cell stood 0.30 V above its well during transfer, because the
+  drain sits below vout until the transfer ends. Each well cell now has a cross-coupled pair that
+  holds its well at the higher of its source and drain.
+- With that pair at 1 um, the regulation bench at tt and 50 uA showed w1 0.79 V above its well at
+  every phi1 edge. The well could not follow a 2 ns, 2 V step through a 1 um device. The pair is now
+  3 um, and the pump keepers were widened to 4 and 6 um for the same reason.
+- The plan's well keeper (a high resistance from the node two cells ahead and a cross-coupled pair
+  on the switch's own terminals) ties the well to the switch's drain during the whole off state, so
+  the node two cells ahead never sets the well. The keeper is a two-level maximum instead. In the
+  regulation bench at 2.5 V and 50 uA (tt) the wells sit on average within 0.03 V of the node two
+  cells ahead (``well_below_ahead_max``).
+- Cell 1's switch has a fixed source at vbat. A boosted gate parked near n1 would need more than one
+  battery of boost at ss_cold, and with the bias transistor's gate on n2 the gate floats when the pump
+  runs free. The gate is driven by an inverter on sw1 instead, with the bias transistor as its
+  pull-up to n1. The pull-up then sees n1 against a 0 V gate, up to 6 V at tt, which is over the
+  5.5 V stress limit (listed in ``signoff/pending``).
+
+Benches
+-------
+
+- The first start-up run took 12 CPU minutes for 102 us, because a 0.5 ns print step also caps the
+  time step. A 5 ns print step and the KLU solver bring a 12 us run from 69 to 61 s. The clock
+  generator's edges dominate the rest. The divider's 20 res_xhigh_po units cost about a fifth.
+- A whole-circuit run at ss_cold stopped at 10 ps with a time step too small on a keeper's mid node.
+  Only the main nodes had initial values, so every well, gate and mid node started at 0 V against a
+  2.5 V supply. Every bench that starts near regulation now takes the whole idle state of the pump
+  from ``benches/near_trip.inc``, read off a regulation run at tt between two bursts.
+- The first regulation runs started from guessed node levels. The first 4 us then held a 190 mV
+  excursion and a 7.8 V gate stress that steady skip mode never shows. The idle state above fixes
+  this too.
+- In ``benches/switch.sp`` a ``.meas`` on ``i(@m...[id])`` found no vector. Inside ``.control`` the
+  device current is named without ``i()``.
+
+Comparator and divider
+----------------------
+
+- The first comparator decided in 330 to 490 ns. Inside the hysteresis band the first-stage output
+  rested about 0.5 V from the second stage's threshold, and 3 mV of overdrive left only about 50 nA to
+  slew it. A diode unit on that node limits the gain, and a weak-inversion differential second stage
+  follows. The delay is now 84 to 167 ns, still over the 60 ns budget (listed).
+- The first hysteresis was 6.7 mV, because the input pair sat in moderate inversion. A larger pair and
+  a tuned hysteresis sink give 2.1 to 2.4 mV over the three corners.
+- A mirror of a W = 8 device against a W = 4 diode gave 1.68 uA for 2.07 uA, because the kit's models
+  are binned by width. Every mirror is built from repeated unit devices.
+- The comparator output went high at once on enable, because its second stage was parked high while
+  disabled. It is now parked low, which reads as skip.
+- Wake-up takes 0.5 to 0.8 us against 150 ns. The input pair's gate capacitance kicks the divider tap
+  by 45 to 86 mV when the tail current starts, and the tap recovers through about 270 kOhm and 2 pF.
+  Tying the pair's well to vbat rather than to the tail halved the wake time. This is still open.
+- Offset sigma is 1.87 mV over 30 samples against 1.5 mV. About 400 um2 per input device would be
+  needed, which would raise the kick and the delay further.
+- The comparator and divider netlists were first typed out by short scripts and then edited by hand.
+  The scripts are not kept, because the edited files no longer match them.
