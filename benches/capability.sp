@@ -26,7 +26,7 @@ rhold vout hold 1
 .control
 set num_threads=1
 run
-let iout = -i(vhold)
+let iout = i(vhold)
 write capability.raw time clk vout iout
 .endc
 .end
