@@ -17,6 +17,22 @@ XMbias_p2 pb pb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 p
 XMoff_nb nb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMoff_pb pb en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* REFERENCE REPLICA
+* vref reaches its input device through a copy of the divider tap's impedance, two of its units
+* and 2 pF, so the kick of the tail at enable is common mode and both inputs recover together.
+XRrep1 vref vrep1 vss sky130_fd_pr__res_xhigh_po_1p41 l=101.5
+XRrep2 vrep1 vrep vss sky130_fd_pr__res_xhigh_po_1p41 l=101.5
+XCrep1 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCrep2 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCrep3 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCrep4 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCrep5 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCrep6 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCrep7 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCrep8 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCrep9 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCrep10 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * INPUT STAGE
 * The pair's n-well is tied to vbat rather than to the tail, because a well on the tail moves at wake-up and couples a larger kick into the divider tap.
 XMtail1 tail pb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 2.9 uA
@@ -28,7 +44,7 @@ XMtail6 tail pb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 p
 XMtail7 tail pb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail8 tail pb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMin_div d1 div tail vbat sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ 200 um2 for offset
-XMin_ref x vref tail vbat sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XMin_ref x vrep tail vbat sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XMload_d1 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long unit, low gm against the pair
 XMload_d2 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload_d3 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -25,6 +25,22 @@ Pump chain
   pull-up to n1. The pull-up then sees n1 against a 0 V gate, up to 6 V at tt, which is over the
   5.5 V stress limit (listed in ``signoff/pending``).
 
+- A second version of the keeper added two devices that tie the well to max(source, drain) whenever
+  one of the two is low, to close the second pair's dead zone. In the regulation bench at tt and
+  50 uA the efficiency fell from 32 to 21 %, the wells sat 0.70 V below the node two cells ahead and
+  the well margin got worse (1.02 V). The node two cells ahead was then feeding the switch terminals
+  through the keeper. That version was dropped.
+- Cell 2's on-resistance at ss_cold reads 1.7 kOhm at mid-window (``switch`` bench, 45 % duty),
+  against the 750 Ohm budget. The bias transistor releases the gate at n1 plus its own threshold,
+  which is about 1.9 V with its body on vout, so 2.3 V of boost leaves the gate at 2.06 V. The
+  transfer still ends within the window (70 mV left), and the capability bench gives 105 uA at
+  6.0 V at ss_cold. The row is listed.
+- The well cell w1 forward-biases by 0.5 V at each phi1 edge in the regulation bench at tt. Its
+  drain steps by about 2 V in 1 ns, and neither its keeper nor its bias transistor follows that
+  fast, so the switch conducts backwards for a moment. Wider devices (4 um bias transistor, 0.2 pF
+  boost) did not help (0.56 V). Slower main-clock edges or a coupling capacitor from the gate to the
+  drain are the next candidates. Listed.
+
 Benches
 -------
 
@@ -38,6 +54,8 @@ Benches
 - The first regulation runs started from guessed node levels. The first 4 us then held a 190 mV
   excursion and a 7.8 V gate stress that steady skip mode never shows. The idle state above fixes
   this too.
+- The capability bench first printed -105 uA at ss_cold, because its probe took the current of the
+  holding source with the wrong sign. It delivers 105 uA.
 - In ``benches/switch.sp`` a ``.meas`` on ``i(@m...[id])`` found no vector. Inside ``.control`` the
   device current is named without ``i()``.
 
@@ -56,8 +74,33 @@ Comparator and divider
   disabled. It is now parked low, which reads as skip.
 - Wake-up takes 0.5 to 0.8 us against 150 ns. The input pair's gate capacitance kicks the divider tap
   by 45 to 86 mV when the tail current starts, and the tap recovers through about 270 kOhm and 2 pF.
-  Tying the pair's well to vbat rather than to the tail halved the wake time. This is still open.
+  Tying the pair's well to vbat rather than to the tail halved the wake time. vref now reaches its
+  input device through a replica of the tap's impedance (two divider units and 2 pF), so the kick is
+  common mode. Wake-up is now 192 to 250 ns (``comparison`` bench, three corners), still over the
+  150 ns target (listed).
 - Offset sigma is 1.87 mV over 30 samples against 1.5 mV. About 400 um2 per input device would be
   needed, which would raise the kick and the delay further.
 - The comparator and divider netlists were first typed out by short scripts and then edited by hand.
   The scripts are not kept, because the edited files no longer match them.
+
+Clock generator
+---------------
+
+- Skip never took effect at first, and a run that should have skipped drew 1.2 mA. The slave latch
+  took its input through a transmission gate from the master's storage node, and during the skew
+  between clkb and ck the slave's feedback flipped that node. Every clocked stage now uses clocked
+  inverters, driven from the master's buffered output.
+- The switch clocks were nested inside their main clocks by only 0.1 to 0.2 ns at the end of a phase.
+  A weak pull-down in the command gate now delays only the main clock's fall, and the sense inverters
+  into MIM loads delay the switch clock's start.
+- Long-channel sense inverters spread 2.7 times across the corners and left 23 ns of switch on-time
+  at ss, 85 C and 2.5 V. Minimum-length inverters into MIM loads spread 2.3 times. A MOS capacitor
+  load was worse (2.8 times), because its capacitance falls below threshold.
+- g1 rose 0.15 ns after ck fell at the fast corner, a glitch risk on the phase 1 request. The slave's
+  NOR has a minimum-size pull-up.
+- The latency from a comparator edge to the first changed cycle is 155 to 159 ns, not the plan's
+  100 ns. Sampling on the falling edge of clk leaves up to one period before the sample and half a
+  period after it.
+- Crossings run once outside CI (ss at 85 C and 2.5 V with the high MIM corner) give 21 ns of switch
+  on-time against 25 ns and a 3.2 ns main-clock edge against 3 ns. ff at -40 C and 3.6 V gives a gap
+  of exactly 2.0 ns. These are listed.
