@@ -24,10 +24,10 @@ chold vout 0 1n
 .save v(vout) v(xdut.phi1)
 .tran 5n 40u uic
 
-.meas tran vout_peak max v(vout) from=200n to=40u
 .control
 set num_threads=1
 run
+meas tran vout_peak max v(vout) from=200n to=40u
 echo "reenable_vout_max = $&vout_peak"
 .endc
 .end

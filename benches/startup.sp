@@ -25,7 +25,7 @@ rload load 0 {rload}
 
 * DISABLED STATE
 * The chain sits a threshold per cell below vbat and the output has bled into the load.
-.ic v(vout)=0 v(xdut.xpump.n1)={vdd-0.8} v(xdut.xpump.n2)={vdd-1.6} v(xdut.xpump.n3)={vdd-2.2}
+.ic v(vout)=0 v(xdut.xcomparator.vrep)=0.6 v(xdut.xcomparator.vrep1)=0.6 v(xdut.xpump.n1)={vdd-0.8} v(xdut.xpump.n2)={vdd-1.6} v(xdut.xpump.n3)={vdd-2.2}
 
 .save v(clk) v(en) v(vbat) i(vbattery) v(vout) i(vload)
 .save v(xdut.phi1) v(xdut.phi2) v(xdut.phi1s) v(xdut.phi2s) v(xdut.sw1)

@@ -35,11 +35,16 @@ Pump chain
   which is about 1.9 V with its body on vout, so 2.3 V of boost leaves the gate at 2.06 V. The
   transfer still ends within the window (70 mV left), and the capability bench gives 105 uA at
   6.0 V at ss_cold. The row is listed.
-- The well cell w1 forward-biases by 0.5 V at each phi1 edge in the regulation bench at tt. Its
-  drain steps by about 2 V in 1 ns, and neither its keeper nor its bias transistor follows that
-  fast, so the switch conducts backwards for a moment. Wider devices (4 um bias transistor, 0.2 pF
-  boost) did not help (0.56 V). Slower main-clock edges or a coupling capacitor from the gate to the
-  drain are the next candidates. Listed.
+- The well cell w1 forward-biased by 0.5 V at each phi1 edge in the regulation bench at tt. Its
+  drain steps by about 2 V in 1 ns, and neither its keeper nor its bias transistor followed that
+  fast. Wider devices (4 um bias transistor, 0.2 pF boost) did not help (0.56 V). A 0.2 pF MIM from
+  each well cell's well to its drain makes the well follow the step, and the margin at tt came to
+  0.35 V (0.25 V at 2.5 V). Coupling the pump cells' wells to both switch terminals the same way made
+  ff_hot worse (1.1 V) and was dropped.
+- At ff_hot the worst well is cell 3's, with n2 up to 0.9 V above it when phi2 rises. This is the
+  high-battery regime of the first review: the node two cells ahead sits below the switch, and the
+  keeper's second pair has little drive at that moment. The main-clock swing limiter is the cure
+  (listed).
 
 Benches
 -------
@@ -76,8 +81,14 @@ Comparator and divider
   by 45 to 86 mV when the tail current starts, and the tap recovers through about 270 kOhm and 2 pF.
   Tying the pair's well to vbat rather than to the tail halved the wake time. vref now reaches its
   input device through a replica of the tap's impedance (two divider units and 2 pF), so the kick is
-  common mode. Wake-up is now 192 to 250 ns (``comparison`` bench, three corners), still over the
-  150 ns target (listed).
+  common mode. With the whole 270 kOhm the wake-up came to 192 to 250 ns (``comparison`` bench, three
+  corners), but the regulation bench then overshot to 6.30 V at ff_hot, because the reference side
+  now recovered last and the comparator asked for cycles for about 1 us. Half the impedance (135 kOhm
+  and 2 pF) gives 5.93 to 6.04 V at tt and 5.96 to 6.13 V at ff_hot at 50 uA. Before the replica the
+  first burst came about 2 us late and the ripple at 50 uA was 155 mV at tt. The replica node must
+  start at 0.6 V in every bench, as vref has settled long before enable.
+- The repeated-enable bench printed nothing at first, because a ``.meas`` in the netlist is not a
+  variable that ``.control`` can echo. The measure now runs inside ``.control``.
 - Offset sigma is 1.87 mV over 30 samples against 1.5 mV. About 400 um2 per input device would be
   needed, which would raise the kick and the delay further.
 - The comparator and divider netlists were first typed out by short scripts and then edited by hand.
