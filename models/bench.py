@@ -1,0 +1,156 @@
+import sys
+
+import numpy as np
+
+from measure.waveform import MeasureError, mean, peak
+
+from . import model
+from .characterise import ROOT, CharacteriseError, corner_from_environment, characterise, run_spice
+
+USAGE = "usage: python3 -m models.bench {model,agreement}"
+
+# START-UP AT FULL LOAD
+STARTUP = {"reg_en": 1, "rload_ohm": 120e3, "iload_ua": 0, "chold_pf": 1000,
+           "enable_ns": 2000, "stop_ns": 200000, "average_ns": 20000}
+
+# FREE-RUNNING AT 30 UA
+AGREEMENT_LOAD = 30e-6
+AGREEMENT_HOLD = 30e-12
+AGREEMENT_STOP = 10e-6
+AGREEMENT_AVERAGE = 3e-6
+AGREEMENT = {"reg_en": 0, "rload_ohm": 1e12, "iload_ua": AGREEMENT_LOAD * 1e6,
+             "chold_pf": AGREEMENT_HOLD * 1e12, "enable_ns": 2000, "stop_ns": 150000,
+             "average_ns": 20000}
+AGREEMENT_VECTORS = ["vbat", "vout", "w2"]
+
+
+def agreement_deck(corner, vstart):
+    """Whole circuit at 30 uA, regulation off, started from the model's output voltage.
+
+    The chain nodes start at their low levels for an even share of vout - vbat per cell,
+    the wells at the highest node they see, so only the output pole is left to settle.
+    """
+    vbat = corner.vdd
+    stage = (vstart - vbat) / 3
+    well = 0.8 * vbat
+    ic = {
+        "vout": vstart,
+        "xdut.div": 0.1 * vstart,
+        "xdut.xpump.n1": vbat,
+        "xdut.xpump.n2": vbat + stage,
+        "xdut.xpump.n3": vbat + 2 * stage,
+        "xdut.xpump.w1": vstart + well,
+        "xdut.xpump.w2": vstart + 2 * well,
+        "xdut.xpump.well1": 2 * vbat + 2 * stage,
+        "xdut.xpump.well2": vstart,
+        "xdut.xpump.well3": vstart + well,
+        "xdut.xpump.well4": vstart + 2 * well,
+        "xdut.xpump.wellw1": vstart + well,
+        "xdut.xpump.wellw2": vstart + 2 * well,
+    }
+    initial = " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
+    return f"""sonrise model agreement, regulation off at {AGREEMENT_LOAD * 1e6:g} uA
+
+.include {corner.header}
+.include {corner.netlist}
+.include {ROOT / 'circuits' / 'sonrise.sp'}
+
+* SOURCES
+vbattery battery 0 {{vdd}}
+rbattery battery vbat 0.5
+vclock clock 0 pulse(0 {{vdd}} 200n 1n 1n 49n 100n)
+rclock clock clk 50
+venable enable 0 pwl(0 0 300n 0 301n {{vdd}})
+renable enable en 1k
+vregulate regulate 0 0
+rregulate regulate reg_en 1k
+vreference reference 0 0.6
+rreference reference vref 10k
+
+* DEVICE AND LOAD
+xdut vbat 0 clk en reg_en vref vout sonrise
+chold vout 0 {AGREEMENT_HOLD:g}
+iload vout 0 {AGREEMENT_LOAD:g}
+
+.ic {initial}
+
+.save v(vbat) v(vout) v(xdut.xpump.w2)
+.tran 0.2n {AGREEMENT_STOP:g}
+
+.control
+set num_threads=1
+run
+let w2 = v(xdut.xpump.w2)
+write agreement.raw time vbat vout w2
+.endc
+.end
+"""
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def model_bench(corner):
+    parameters = characterise(corner)
+    executable = model.build(corner.folder)
+    result = model.run(executable, parameters, {"vbat_v": corner.vdd, **STARTUP})
+    if "startup_us" not in result:
+        raise model.ModelError(f"output not inside the band at the end of the run "
+                               f"(mean {result['vout_mean_v']:.3f} V)")
+    figures = dict(parameters)
+    figures["model_vout_v"] = result["vout_mean_v"]
+    figures["model_ripple_mv"] = (result["vout_max_v"] - result["vout_min_v"]) * 1e3
+    figures["startup_us"] = result["startup_us"]
+    return figures
+
+
+def agreement_bench(corner):
+    parameters = characterise(corner)
+    executable = model.build(corner.folder)
+    result = model.run(executable, parameters, {"vbat_v": corner.vdd, **AGREEMENT})
+    vout_model = result["vout_mean_v"]
+
+    vectors = run_spice(corner, "agreement", agreement_deck(corner, vout_model), AGREEMENT_VECTORS)
+    stop = vectors["time"][-1]
+    if stop < AGREEMENT_STOP * 0.999:
+        raise MeasureError(f"transistor run ended at {stop:.4g} s")
+    vout_transistor = mean(vectors["time"], vectors["vout"], stop - AGREEMENT_AVERAGE, stop)
+    early = mean(vectors["time"], vectors["vout"], stop - 2 * AGREEMENT_AVERAGE, stop - AGREEMENT_AVERAGE)
+    w2_peak, _ = peak(vectors["time"], vectors["w2"], stop - 2 * AGREEMENT_AVERAGE, stop)
+
+    figures = dict(parameters)
+    figures["vout_model_v"] = vout_model
+    figures["vout_transistor_v"] = vout_transistor
+    figures["vout_drift_mv"] = (vout_transistor - early) * 1e3
+    figures["w2_peak_v"] = w2_peak
+    figures["error_pct"] = 100.0 * abs(vout_model - vout_transistor) / vout_transistor
+    return figures
+
+
+BENCHES = {"model": model_bench, "agreement": agreement_bench}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(USAGE, file=sys.stderr)
+        return 2
+
+    # Everything is measured before anything is printed, so a failure leaves no figure.
+    try:
+        corner = corner_from_environment()
+        figures = BENCHES[argv[0]](corner)
+    except (CharacteriseError, MeasureError, model.ModelError) as error:
+        print(f"models.bench {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    if not all(np.isfinite(value) for value in figures.values()):
+        print(f"models.bench {argv[0]}: figure not finite", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
