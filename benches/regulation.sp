@@ -4,7 +4,7 @@ sonrise regulation from a state near the lower trip
 
 .param rload=120k
 .param ten=200n
-.param tstop={rload > 1e9 ? 80u : 40u}
+.param tstop={rload > 1e9 ? 150u : 40u}
 
 * SOURCES
 vbattery battery 0 {vdd}

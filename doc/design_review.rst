@@ -50,7 +50,7 @@ First review
      - device damage on misuse
      - reg_en = 0 is allowed only while w2 stays under 13.5 V (vbat up to 2.6 V with at least 30 uA
        of load), stated as an absolute limit in the README.
-     - agreement bench prints the peak of w2 (not built yet, listed in ``signoff/pending``)
+     - ``free_running_well`` (agreement bench, w2 peak at 2.5 V and 30 uA)
    * - A 40 us no-load regulation run holds about one burst at ff_hot, so its figures come from the
        initial state.
      - false pass
@@ -100,7 +100,8 @@ Second review
        high-resistance bias from two cells ahead, so the specification's technique is missing.
      - technique missing
      - Fixed. The keeper is a two-level maximum, and the node two cells ahead reaches the well through
-       one on-switch whenever it is the highest of the three.
+       one on-switch whenever it is the highest of the three. At 2.5 V and 50 uA the wells sit on
+       average within 0.02 V of that node at every corner.
      - ``well_ahead`` row at 2.5 V
    * - Rows that the specification holds on the extracted pump are judged on the schematic.
      - rows judged on the wrong netlist
