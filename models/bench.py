@@ -5,7 +5,7 @@ import numpy as np
 from measure.waveform import MeasureError, mean, peak
 
 from . import model
-from .characterise import ROOT, CharacteriseError, corner_from_environment, characterise, run_spice
+from .characterise import FREE_RUNNING_SOURCES, ROOT, CharacteriseError, corner_from_environment, characterise, run_spice
 
 USAGE = "usage: python3 -m models.bench {model,agreement}"
 
@@ -56,17 +56,7 @@ def agreement_deck(corner, vstart):
 .include {ROOT / 'circuits' / 'sonrise.sp'}
 
 * SOURCES
-vbattery battery 0 {{vdd}}
-rbattery battery vbat 0.5
-vclock clock 0 pulse(0 {{vdd}} 200n 1n 1n 49n 100n)
-rclock clock clk 50
-venable enable 0 pwl(0 0 300n 0 301n {{vdd}})
-renable enable en 1k
-vregulate regulate 0 0
-rregulate regulate reg_en 1k
-vreference reference 0 0.6
-rreference reference vref 10k
-
+{FREE_RUNNING_SOURCES}
 * DEVICE AND LOAD
 xdut vbat 0 clk en reg_en vref vout sonrise
 chold vout 0 {AGREEMENT_HOLD:g}

@@ -78,6 +78,20 @@ SWITCH_VECTORS = ["vbat", "clk", "phi1s", "phi2s", "sw1", "n1", "n2", "n3", "vou
 SWITCH_STOP = 4e-6
 
 
+# Battery, clock, enable and reference of the free-running transistor runs, with reg_en low.
+FREE_RUNNING_SOURCES = """vbattery battery 0 {vdd}
+rbattery battery vbat 0.5
+vclock clock 0 pulse(0 {vdd} 200n 1n 1n 49n 100n)
+rclock clock clk 50
+venable enable 0 pwl(0 0 300n 0 301n {vdd})
+renable enable en 1k
+vregulate regulate 0 0
+rregulate regulate reg_en 1k
+vreference reference 0 0.6
+rreference reference vref 10k
+"""
+
+
 def switch_deck(corner):
     devices = [SWITCH_DEVICE.format(k=k) for k in range(1, 5)]
     lets = "\n".join(f"let id{k} = {device}" for k, device in enumerate(devices, 1))
@@ -88,17 +102,7 @@ def switch_deck(corner):
 .include {corner.netlist}
 
 * SOURCES
-vbattery battery 0 {{vdd}}
-rbattery battery vbat 0.5
-vclock clock 0 pulse(0 {{vdd}} 200n 1n 1n 49n 100n)
-rclock clock clk 50
-venable enable 0 pwl(0 0 300n 0 301n {{vdd}})
-renable enable en 1k
-vregulate regulate 0 0
-rregulate regulate reg_en 1k
-vreference reference 0 0.6
-rreference reference vref 10k
-
+{FREE_RUNNING_SOURCES}
 * BLOCKS, AS IN THE TOP LEVEL
 xclock vbat 0 clk en reg_en cmp phi1 phi2 phi1s phi2s sw1 clockgen
 xpump vbat 0 phi1 phi2 phi1s phi2s sw1 vout pump
