@@ -1,6 +1,6 @@
 CONFIG := signoff/sonrise.toml
 CORNER := tt
-BENCHES := startup regulation capability switch clock comparison ratio
+BENCHES := startup regulation capability switch reenable clock comparison ratio model agreement
 
 .PHONY: check test signoff lock sim $(BENCHES)
 
@@ -15,7 +15,7 @@ signoff:
 	@for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
 	  signoff run "$$config" | tee build/signoff.$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	  tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
 lock:
