@@ -111,5 +111,6 @@ Second review
    * - Repeated enables can ratchet the output above its band while the comparator wakes.
      - output over its band
      - Fixed. The decision flip-flops are reset to skip while en is low, and the decision is held at
-       skip for the first two cycles after enable.
+       skip for the first two cycles after enable. With en pulsed low every 10 us from the upper
+       trip and no load, the output peaks at 6.21 V at ff_hot.
      - ``reenable`` bench at ff_hot

@@ -115,3 +115,25 @@ Clock generator
 - Crossings run once outside CI (ss at 85 C and 2.5 V with the high MIM corner) give 21 ns of switch
   on-time against 25 ns and a 3.2 ns main-clock edge against 3 ns. ff at -40 C and 3.6 V gives a gap
   of exactly 2.0 ns. These are listed.
+
+Model
+-----
+
+- With the pump law in the form coth(T / (2 Ron C)) the fitted parasitic came out negative at
+  ss_cold, because the transistors deliver more than that form allows. Each transfer joins two pump
+  capacitors in series, so the loop holds C/2 and decays with Ron C / 2. The model uses
+  coth(T / (Ron C)), which gives a parasitic near 6 % of C. The sizing rule Ron < T / (3C) is
+  therefore conservative for this chain.
+- Ron read at mid-window is at the solver's noise at tt, where the transfer is already over. The
+  model bench takes Ron over the part of the last transfer that carries 10 to 50 % of the peak
+  current.
+- The parasitic is fitted, not read from the netlist. It absorbs the charge lost to reverse
+  conduction at the clock edges, which is several times the capacitive share at tt.
+- The model's transistor runs stalled in their first picoseconds under ``uic`` and failed at
+  ss_cold on the reg_en source's branch. They start from an operating point with en low, which
+  resets the clock generator, and feed reg_en through 1 kOhm.
+- The agreement run took 6.5 minutes with a 1 nF hold capacitor. It uses 30 pF and 10 us instead,
+  which changes the settling time but not the output voltage, and checks that the output has
+  settled (``agreement_settled``).
+- Nested braces in ``.ic`` expressions broke ngspice's parser. The initial values are written as
+  numbers.
