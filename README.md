@@ -145,9 +145,13 @@ project needs but does not contain; it is installed on the design machines. The 
 output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
 item is listed in `signoff/pending`.
 
-The main simulation, start-up of the whole circuit at the typical corner:
+The main simulation, start-up of the whole circuit at the typical corner (about 9 CPU minutes):
 
     make sim
+
+It prints the figures and every row that the bench serves, met or missed. `signoff sim` exits
+non-zero while any of those rows is missed, and at tt the well bias and gate stress rows of
+start-up are still open (see `signoff/pending`), so `make` reports an error after the figures.
 
 The tests, then sign-off of every configuration in `signoff/` (what CI runs):
 
