@@ -3,7 +3,7 @@ sonrise repeated enables from the upper trip with no load
 .include circuits/sonrise.sp
 
 * SOURCES
-* en falls for 1 us every 10 us, so the comparator is woken four times.
+* en falls for about 1.2 us every 10 us, so the comparator is woken four times.
 vbattery battery 0 {vdd}
 rbattery battery vbat 0.5
 vclock clock 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
