@@ -137,6 +137,12 @@ least 30 uA of load. At 3.6 V with no load the free-running pump drives the last
 | `tests/` | pytest tests of the measurements, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review table and design notes |
 
+Sign-off also applies three planted faults, each a patch in `tests/faults/` that is applied to a
+copy, and expects a named row to fail with it: the clock generator's hold after enable dropped
+(`clock_hold`), the comparator's hysteresis sink at half its length (`comparator_hysteresis`), and
+two of the four MIM units left out of pump cells 2 and 3, which the model's capacitor probe does
+not see (`model_agreement`). The fourth, a layout fault, waits for the pump layout.
+
 ## Running
 
 The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the sky130A PDK
