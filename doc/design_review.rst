@@ -107,7 +107,9 @@ Second review
    * - Rows that the specification holds on the extracted pump are judged on the schematic.
      - rows judged on the wrong netlist
      - Not built yet. The pump layout, its analog configuration and the extracted runs are listed in
-       ``signoff/pending``.
+       ``signoff/pending``, with the rule for them: DRC, LVS and extraction in a kind analog
+       configuration, the regulation and start-up benches include the extracted pump and fail when it
+       is missing, and the CI time budget counts those runs.
      - ``signoff/pending``
    * - Repeated enables can ratchet the output above its band while the comparator wakes.
      - output over its band
