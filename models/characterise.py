@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.rawfile import RawError, read
-from measure.waveform import MeasureError, mean, rising_edges
+from measure.waveform import MeasureError, clock_edges, mean, period, rising_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = 3
@@ -199,11 +199,10 @@ def switch_parameters(vectors):
         raise MeasureError(f"battery at {vbat:.3g} V")
 
     # CLOCK PERIOD
-    edges = rising_edges(time, vectors["clk"], vbat / 2, 0.1 * vbat)
-    edges = edges[edges > stop - 1e-6]
+    edges = clock_edges(time, vectors["clk"], vbat, stop - 1e-6)
     if edges.size < 3:
         raise MeasureError("fewer than three clock edges in the last microsecond")
-    frequency = 1.0 / float(np.median(np.diff(edges)))
+    frequency = 1.0 / period(edges)
 
     # SWITCH WINDOWS
     # Cells 2 and 4 conduct while phi1s is low, cell 3 while phi2s is low, cell 1 while sw1 is high.
@@ -319,16 +318,23 @@ write {name}.raw time {" ".join(COMPARATOR_VECTORS)}
 """
 
 
+def decision_edges(vectors):
+    """Falling and rising edges of the comparator output, at half the battery."""
+    time, vbat = vectors["time"], vectors["vbat"][-1]
+    level, hysteresis = vbat / 2, 0.1 * vbat
+    falls = rising_edges(time, -vectors["cmp"], -level, hysteresis)
+    rises = rising_edges(time, vectors["cmp"], level, hysteresis)
+    return falls, rises
+
+
 def trip_points(vectors):
     """Tap voltages at which the decision turns off (rising tap) and on (falling tap).
 
     The first edge in each direction is taken, because the output can ring for a few
     edges at a slow crossing.
     """
-    time, vbat = vectors["time"], vectors["vbat"][-1]
-    level, hysteresis = vbat / 2, 0.1 * vbat
-    falls = rising_edges(time, -vectors["cmp"], -level, hysteresis)
-    rises = rising_edges(time, vectors["cmp"], level, hysteresis)
+    time = vectors["time"]
+    falls, rises = decision_edges(vectors)
     falls = falls[(falls > WAKE) & (falls < WAKE + RAMP_TIME)]
     rises = rises[rises > WAKE + RAMP_TIME + 1e-6]
     if falls.size == 0 or rises.size == 0:
@@ -343,10 +349,7 @@ def trip_points(vectors):
 
 def decision_delay(vectors):
     """Longer of the two delays from a step past a trip point to the output's first edge."""
-    time, vbat = vectors["time"], vectors["vbat"][-1]
-    level, hysteresis = vbat / 2, 0.1 * vbat
-    falls = rising_edges(time, -vectors["cmp"], -level, hysteresis)
-    rises = rising_edges(time, vectors["cmp"], level, hysteresis)
+    falls, rises = decision_edges(vectors)
     falls = falls[(falls > WAKE) & (falls < WAKE + STEP_HOLD)]
     rises = rises[rises > WAKE + STEP_HOLD]
     if falls.size == 0 or rises.size == 0:
