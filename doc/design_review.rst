@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and a second reading of the plan and the
-specification added five more cases. Each case below was worked by hand against the kit's model
-parameters. The last column names the row or bench in this repository that now covers it. Rows
-are in ``signoff/sonrise.toml`` (the project's own) or in the locked limits. Figures in the
-outcome column are from the schematic sign-off run (``signoff run signoff/sonrise.toml``).
+specification added five more cases. The first review's cases were worked from the kit's model
+parameters without simulation, and the second review's by reading the plan and the specification,
+also without simulation; the figures in a case's own text come from that reading. The last
+column names the row or bench in this repository that now covers it. Rows are in
+``signoff/sonrise.toml`` (the project's own) or in the locked limits. Figures in the outcome
+column are from the schematic sign-off run (``signoff run signoff/sonrise.toml``).
 
 First review
 ------------

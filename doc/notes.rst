@@ -78,7 +78,8 @@ Comparator and divider
 - The first comparator decided in 330 to 490 ns. Inside the hysteresis band the first-stage output
   rested about 0.5 V from the second stage's threshold, and 3 mV of overdrive left only about 50 nA to
   slew it. A diode unit on that node limits the gain, and a weak-inversion differential second stage
-  follows. The delay is now 84 to 167 ns, still over the 60 ns budget (listed).
+  follows. The delay is now 89 to 174 ns over the three corners in the sign-off run (schematic),
+  still over the 60 ns budget (listed).
 - The first hysteresis was 6.7 mV, because the input pair sat in moderate inversion. A larger pair and
   a tuned hysteresis sink give 2.1 to 2.4 mV over the three corners.
 - A mirror of a W = 8 device against a W = 4 diode gave 1.68 uA for 2.07 uA, because the kit's models
