@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -23,6 +24,8 @@ class ModelError(Exception):
 
 def build(folder):
     """Verilate the model into folder and return the executable."""
+    if shutil.which("verilator") is None:
+        raise ModelError("verilator is not installed")
     folder = Path(folder)
     objects = folder / "verilator"
     command = ["verilator", "--binary", "--timing", "--sched-zero-delay", "-j", "1",

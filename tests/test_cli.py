@@ -76,7 +76,7 @@ def test_default_path_from_run_folder(tmp_path):
 
 def test_ngspice_capability(tmp_path):
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not installed")
+        pytest.fail("ngspice is not installed")
     subprocess.run(["ngspice", "-b", str(CASES / "capability.sp")], cwd=tmp_path, check=True,
                    capture_output=True, timeout=120)
     result = measure("capability", str(tmp_path / "capability.raw"))

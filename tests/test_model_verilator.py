@@ -1,11 +1,7 @@
-import shutil
-
 import pytest
 
 from models import model
 from models.characterise import output_resistance
-
-pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator not installed")
 
 PARAMETERS = {
     "model_ron_ohm": 450.0,
@@ -66,3 +62,9 @@ def test_output_parse_refuses_garbage():
     assert model.parse("vout_mean_v = 6.0\n- Verilator: done") == {"vout_mean_v": 6.0}
     with pytest.raises(model.ModelError):
         model.parse("vout_mean_v = six")
+
+
+def test_build_fails_without_verilator(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(model.ModelError):
+        model.build(tmp_path)

@@ -18,7 +18,7 @@ def simple_record(points=50):
 
 def ngspice(deck, folder):
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not installed")
+        pytest.fail("ngspice is not installed")
     subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, check=True,
                    capture_output=True, timeout=120)
 
