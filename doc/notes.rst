@@ -16,10 +16,10 @@ Pump chain
   3 um, and the pump keepers were widened to 4 and 6 um for the same reason.
 - The specification's literal technique, each pump cell's well tied straight to the node two cells
   ahead with no keeper, was run once on a copy of the netlist in which the keeper is replaced by a
-  1 Ohm resistor from that node to the well. The ``switch`` bench at ff_hot (free-running into
-  6.0 V) gave a switch terminal 1.33 V above its well, and the ``startup`` bench at tt gave 2.15 V,
-  against 0.3 V. With the keeper the sign-off run gives 0.92 V in the first and 1.06 to 1.12 V over
-  the three corners in the second. The node two cells ahead is not the highest node at every
+  1 Ohm resistor from that node to the well. The schematic ``switch`` bench at ff_hot
+  (free-running into 6.0 V) gave a switch terminal 1.33 V above its well, and the ``startup`` bench
+  at tt gave 2.15 V, against 0.3 V. With the keeper the schematic sign-off run gives 0.92 V in the
+  first and 1.06 to 1.12 V over the three corners in the second. The node two cells ahead is not the highest node at every
   instant: it sits below the switch at high battery and during start-up, so the direct tie
   forward-biases the wells, and the keeper is kept.
 - The plan's well keeper (a high resistance from the node two cells ahead and a cross-coupled pair
@@ -131,7 +131,8 @@ Model
 - With the pump law in the form coth(T / (2 Ron C)) the fitted parasitic came out negative at
   ss_cold, because the transistors deliver more than that form allows. Each transfer joins two pump
   capacitors in series, so the loop holds C/2 and decays with Ron C / 2. The model uses
-  coth(T / (Ron C)), which gives a parasitic near 6 % of C. The sizing rule Ron < T / (3C) is
+  coth(T / (Ron C)). The model bench of the sign-off run (model, schematic parameters) then fits a
+  parasitic of 6 % of C at ss_cold, 12 % at tt and 17 % at ff_hot. The sizing rule Ron < T / (3C) is
   therefore conservative for this chain.
 - Ron read at mid-window is at the solver's noise at tt, where the transfer is already over. The
   model bench takes Ron over the part of the last transfer that carries 10 to 50 % of the peak

@@ -29,7 +29,7 @@ the schematic netlists with junction areas and estimated wire loads. No layout h
 so none is extracted. The two model rows come from the real-number model in Verilator, with its
 parameters taken from block simulations at the same corner.
 
-The whole circuit starts up and regulates at every corner. The output stays within 5.89 to 6.16 V
+The whole circuit starts up and regulates at every corner. The output stays within 5.89 to 6.15 V
 at 0 and 50 uA, under mismatch too. The supply current with no load is 21 uA at tt, and the
 efficiency at 2.5 V and 50 uA is 40 to 43 %. The model settles into the band 18 to 40 us after
 enable and agrees with the transistors within 0.8 % with regulation off. The open rows are the well bias (0.9 V forward at ff_hot, 1.1 V
@@ -111,7 +111,8 @@ The plots are drawn by `doc/plot_curves.py` from the rawfiles of the same run.
 | vout | output | 6.0 V | regulated output; the 1 nF hold capacitor and the load are outside the IP |
 
 reg_en low is allowed only while w2 stays under 13.5 V, that is with vbat at 2.6 V or less and at
-least 30 uA of load. At 3.6 V with no load the free-running pump drives the last well towards 17 V.
+least 30 uA of load. At 3.6 V with no load the free-running pump drives the last well towards
+17 V, a hand estimate from the Design review of the Sonrise plan that was not simulated here.
 
 ## Notes for integration
 
@@ -120,7 +121,7 @@ least 30 uA of load. At 3.6 V with no load the free-running pump drives the last
   bias starts at every corner, which its supply current in the comparison bench shows.
 - The comparator wakes in about 0.2 to 0.3 us and the clock generator skips the first two cycles
   after enable. Pulsing en low every 10 us from the upper trip with no load gives a peak of 6.21 V
-  at ff_hot.
+  at ff_hot. Both figures are from the sign-off run above (schematic).
 - The model's pump law uses coth(T / (Ron C)), because each transfer joins two pump capacitors in
   series. Its agreement bench settles the transistor run with a 30 pF hold capacitor, which sets
   the settling time but not the output voltage.

@@ -25,7 +25,8 @@ and decays with Ron C / 2. With the same decay at both ends of every capacitor, 
 unmoved at the end of the window raises the cell's resistance from 1 / (f C) to
 coth(T / (Ron C)) / (f C). The plan's form coth(T / (2 Ron C)) is the single capacitor charged from
 a stiff source, and it is pessimistic for the chain. At ss_cold the transistors deliver more than
-that form allows (its effective Cp comes out negative), while the form above gives Cp near 6 % of C.
+that form allows (its effective Cp comes out negative), while the form above gives Cp of 6 % of C
+(12 % at tt, 17 % at ff_hot; the model bench of the sign-off run, with schematic parameters).
 
 ## Parameters
 
