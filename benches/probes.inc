@@ -23,6 +23,7 @@ let gate3 = v(xdut.xpump.gate3)
 let gate4 = v(xdut.xpump.gate4)
 let gatew1 = v(xdut.xpump.gatew1)
 let gatew2 = v(xdut.xpump.gatew2)
+let bias1 = v(xdut.xpump.bias1)
 let mid1 = v(xdut.xpump.mid1)
 let mid2 = v(xdut.xpump.mid2)
 let mid3 = v(xdut.xpump.mid3)

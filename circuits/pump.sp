@@ -1,20 +1,24 @@
 * sonrise pump chain
 
 * WELL KEEPER
-* The well takes the highest of the switch's source (a), drain (b) and the node two cells ahead (c).
-* A first pair picks max(a, b) onto mid, a second pair picks max(mid, c) onto the well, so the
-* two-ahead node drives the well through one on-switch whenever it is the highest node.
-.subckt pump_keeper a b c mid well
-xka mid b a mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; follows a 2 ns clock edge
-xkb mid a b mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkc well c mid well sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; carries the whole well swing
-xkd well mid c well sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The well takes the higher of the node two cells ahead (c) and the switch's own terminals.
+* A cross-coupled pair picks max(a, b) onto mid, and the second pair picks max(mid, c) onto the
+* well. The two-ahead node reaches the well through xkd, whose gate (gk) is the switch terminal
+* on the opposite phase to c, so it is fully on whenever c rises and the well follows c's edge
+* without a threshold of dead band. The lift capacitor raises the well with the clock of the
+* terminal that rises while c is low. Every device sits in the well it drives.
+.subckt pump_keeper a b c gk lift mid well
+xka mid b a well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkb mid a b well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkc well c mid well sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xkd well gk c well sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16   ; follows a 2.5 V edge within 0.3 V
+xlift well lift sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; about 0.3 of the well's capacitance
 .ends pump_keeper
 
 * PUMP CELL
 * Switch a to b, bias transistor parks the gate at b while bg is low, boost capacitor on the
 * switch clock. The pump capacitor's top plate is on b, its bottom plate on the main clock.
-.subckt pump_cell a b c phi phis bg gate mid well vss
+.subckt pump_cell a b c phi phis gk lift bg gate mid well vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=3.2 as=4.8 pd=21.6 ps=32.4   ; Ron under 750 Ohm at ss_cold
 xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; parks the gate within a few ns
 xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF, about 5x the switch gate
@@ -22,7 +26,7 @@ xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc2 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc4 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-xkeep a b c mid well pump_keeper
+xkeep a b c gk lift mid well pump_keeper
 cwire_b b vss 60f
 cwire_gate gate vss 10f
 cwire_well well vss 20f
@@ -30,23 +34,29 @@ cwire_well well vss 20f
 
 * FIRST CELL
 * The source is vbat, so a boosted gate parked near n1 cannot reach a full turn-on at 2.5 V.
-* The gate is driven instead by an inverter on sw1 whose pull-up is the bias transistor to n1.
-.subckt pump_first a b c phi sw gate mid well vss
+* The gate is driven instead by an inverter on sw whose pull-up (xmb) ties it to n1. The
+* pull-up's own gate (bias) follows the main clock phi, so it never sees more than vbat against
+* n1, and is lifted to vbat during the switch window (swb low) so that it cannot fight the
+* pull-down. The source never rises, so the two-ahead node reaches the well through xkd with
+* its gate on n1, which also keeps xkd off while n3 is still below n1 during start-up.
+.subckt pump_first a b c phi sw swb bias gate mid well vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=3.2 as=4.8 pd=21.6 ps=32.4
-xmb gate sw b well sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; pulls the gate to n1 before phi1 rises
+xmb gate bias b well sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; pulls the gate to n1 before phi rises
 xmn gate sw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn bias swb phi vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; passes phi outside the window
+xbp bias swb a a sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc2 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc4 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-xkeep a b c mid well pump_keeper
+xkeep a b c b vss mid well pump_keeper
 cwire_b b vss 60f
 cwire_gate gate vss 10f
 cwire_well well vss 20f
 .ends pump_first
 
 * OUTPUT CELL
-.subckt pump_output a b c phis bg gate mid well vss
+.subckt pump_output a b c phis gk lift bg gate mid well vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=3.2 as=4.8 pd=21.6 ps=32.4
 xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -54,32 +64,33 @@ xc1 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc2 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc4 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-xkeep a b c mid well pump_keeper
+xkeep a b c gk lift mid well pump_keeper
 cwire_b b vss 60f
 cwire_gate gate vss 10f
 cwire_well well vss 20f
 .ends pump_output
 
 * WELL CELL
-* Pumps a well bias only. Its own well takes the higher of its source and drain.
-.subckt pump_well a b phi phis bg gate well vss
+* Pumps a well bias only. Its well takes the higher of its source and drain, and a coupling
+* capacitor moves it with the drain's 1 ns steps before the pair can act.
+.subckt pump_well a b phi phis gate well vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka well b a well sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; keeps up with the phi1 edge
+xmb gate a b well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; gate on the steady side, slews the boost node with the drain
+xka well b a well sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkb well a b well sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF against a 20 fF gate
-xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=16 l=16     ; 0.5 pF, swing about 2.7 V or less with the wells it feeds
-xcw well b sky130_fd_pr__cap_mim_m3_1 w=10 l=10     ; the well follows a 1 ns step on b before the keeper acts
+xcw well b sky130_fd_pr__cap_mim_m3_1 w=10 l=10    ; 0.2 pF
+xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=16 l=16     ; 0.5 pF, swing about 2.5 V or less with the wells it feeds
 cwire_b b vss 20f
 cwire_gate gate vss 5f
 cwire_well well vss 5f
 .ends pump_well
 
 .subckt pump vbat vss phi1 phi2 phi1s phi2s sw1 vout
-xcell1 vbat n1 n3 phi1 sw1 gate1 mid1 well1 vss pump_first
-xcell2 n1 n2 vout phi2 phi1s n1 gate2 mid2 well2 vss pump_cell
-xcell3 n2 n3 w1 phi1 phi2s n2 gate3 mid3 well3 vss pump_cell
-xcell4 n3 vout w2 phi1s n3 gate4 mid4 well4 vss pump_output
-xwell1 vout w1 phi1 phi2s n2 gatew1 wellw1 vss pump_well
-xwell2 w1 w2 phi2 phi1s w1 gatew2 wellw2 vss pump_well
+xcell1 vbat n1 n3 phi1 sw1 phi2s bias1 gate1 mid1 well1 vss pump_first
+xcell2 n1 n2 vout phi2 phi1s n2 phi2 n1 gate2 mid2 well2 vss pump_cell
+xcell3 n2 n3 w1 phi1 phi2s n2 phi2 n2 gate3 mid3 well3 vss pump_cell
+xcell4 n3 vout w2 phi1s n3 phi1 n3 gate4 mid4 well4 vss pump_output
+xwell1 vout w1 phi1 phi2s gatew1 wellw1 vss pump_well
+xwell2 w1 w2 phi2 phi1s gatew2 wellw2 vss pump_well
 .ends pump

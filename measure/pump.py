@@ -3,11 +3,12 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import waveform
-from .topology import AHEAD, DEVICES, SWITCHES, nodes
+from .topology import AHEAD, DEVICES, WELLS, SWITCHES, nodes
 from .waveform import MeasureError
 
 BAND = (5.76, 6.24)        # output band, V
 STEADY_CYCLE = 8           # first clock cycle after enable that is judged
+RIPPLE_BURSTS = 3          # whole bursts after the first one that the ripple needs
 FINAL_WINDOW = 2e-6        # startup output mean, s
 CAPABILITY_PERIODS = 20
 
@@ -46,6 +47,22 @@ def well_forward(vectors, start, stop, devices=DEVICES, switches=SWITCHES):
                 worst = (value, name, terminal, when)
     if worst is None:
         raise MeasureError("no switch in the device table")
+    return worst
+
+
+def pdiff_forward(vectors, start, stop, devices=DEVICES, wells=WELLS):
+    """Largest p+ source or drain above its n-well, any p device in the chain's wells: value, device, terminal, time."""
+    worst = None
+    for name, kind, drain, _, source, body in devices:
+        if kind != "p" or body not in wells:
+            continue
+        for terminal in (source, drain):
+            difference = node(vectors, terminal) - node(vectors, body)
+            value, when = waveform.peak(vectors["time"], difference, start, stop)
+            if worst is None or value > worst[0]:
+                worst = (value, name, terminal, when)
+    if worst is None:
+        raise MeasureError("no p device in the chain's wells")
     return worst
 
 
@@ -93,6 +110,10 @@ def add_stress(result, vectors, start, stop):
     result.figures["well_forward_max"] = value
     result.notes.append(f"worst well_forward_max: {switch} at {terminal}, {when * 1e6:.4f} us")
 
+    value, device, terminal, when = pdiff_forward(vectors, start, stop)
+    result.figures["pdiff_forward_max"] = value
+    result.notes.append(f"worst pdiff_forward_max: {device} at {terminal}, {when * 1e6:.4f} us")
+
     for figure, (value, device, when) in stress(vectors, start, stop).items():
         result.figures[figure] = value
         result.notes.append(f"worst {figure}: {device} at {when * 1e6:.4f} us")
@@ -117,20 +138,22 @@ def regulation(vectors):
     enable, edges, steady = steady_start(vectors)
 
     # BURSTS
+    # The first burst after enable also recovers the droop of the wake-up, so the ripple is
+    # taken from the second burst on, over whole bursts.
     pulses = waveform.rising_edges(time, vectors["phi1"], vbat / 2, 0.1 * vbat)
-    pulses = pulses[pulses > enable]
-    starts = waveform.burst_starts(pulses, waveform.period(edges))
-    starts = starts[starts >= steady]
-    if starts.size < 2:
-        raise MeasureError(f"{starts.size} bursts in the steady window, need at least two")
-    first, last = starts[0], starts[-1]
-    result.figures["bursts"] = int(starts.size)
+    starts = waveform.burst_starts(pulses[pulses > enable], waveform.period(edges))
+    if starts.size < RIPPLE_BURSTS + 2:
+        raise MeasureError(f"{starts.size} bursts after enable, need the first and {RIPPLE_BURSTS + 1} more")
+    first, last = starts[1], starts[-1]
+    result.figures["bursts"] = int(starts.size - 1)
 
     # OUTPUT
     result.figures["vout_min"] = -waveform.peak(time, -vout, steady, end)[0]
     result.figures["vout_max"] = waveform.peak(time, vout, steady, end)[0]
     low = -waveform.peak(time, -vout, first, last)[0]
     result.figures["ripple_pp"] = waveform.peak(time, vout, first, last)[0] - low
+    trough = -waveform.peak(time, -vout, enable, first)[0]
+    result.figures["enable_droop_mv"] = (float(np.interp(enable, time, vout)) - trough) * 1e3
 
     # POWER
     ibat = vectors["ibat"]

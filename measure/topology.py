@@ -11,31 +11,33 @@ DEVICES = (
     ("msw2", "p", "w2", "gatew2", "w1", "wellw2"),
 
     # GATE BIAS
-    ("mb1", "p", "gate1", "sw1", "n1", "well1"),
+    ("mb1", "p", "gate1", "bias1", "n1", "well1"),
     ("mn1", "n", "gate1", "sw1", "0", "0"),
+    ("bn1", "n", "bias1", "phi2s", "phi1", "0"),
+    ("bp1", "p", "bias1", "phi2s", "vbat", "vbat"),
     ("mb2", "p", "gate2", "n1", "n2", "well2"),
     ("mb3", "p", "gate3", "n2", "n3", "well3"),
     ("mb4", "p", "gate4", "n3", "vout", "well4"),
-    ("mbw1", "p", "gatew1", "n2", "w1", "wellw1"),
+    ("mbw1", "p", "gatew1", "vout", "w1", "wellw1"),
     ("mbw2", "p", "gatew2", "w1", "w2", "wellw2"),
 
     # WELL KEEPERS
-    ("ka1", "p", "mid1", "n1", "vbat", "mid1"),
-    ("kb1", "p", "mid1", "vbat", "n1", "mid1"),
+    ("ka1", "p", "mid1", "n1", "vbat", "well1"),
+    ("kb1", "p", "mid1", "vbat", "n1", "well1"),
     ("kc1", "p", "well1", "n3", "mid1", "well1"),
-    ("kd1", "p", "well1", "mid1", "n3", "well1"),
-    ("ka2", "p", "mid2", "n2", "n1", "mid2"),
-    ("kb2", "p", "mid2", "n1", "n2", "mid2"),
+    ("kd1", "p", "well1", "n1", "n3", "well1"),
+    ("ka2", "p", "mid2", "n2", "n1", "well2"),
+    ("kb2", "p", "mid2", "n1", "n2", "well2"),
     ("kc2", "p", "well2", "vout", "mid2", "well2"),
-    ("kd2", "p", "well2", "mid2", "vout", "well2"),
-    ("ka3", "p", "mid3", "n3", "n2", "mid3"),
-    ("kb3", "p", "mid3", "n2", "n3", "mid3"),
+    ("kd2", "p", "well2", "n2", "vout", "well2"),
+    ("ka3", "p", "mid3", "n3", "n2", "well3"),
+    ("kb3", "p", "mid3", "n2", "n3", "well3"),
     ("kc3", "p", "well3", "w1", "mid3", "well3"),
-    ("kd3", "p", "well3", "mid3", "w1", "well3"),
-    ("ka4", "p", "mid4", "vout", "n3", "mid4"),
-    ("kb4", "p", "mid4", "n3", "vout", "mid4"),
+    ("kd3", "p", "well3", "n2", "w1", "well3"),
+    ("ka4", "p", "mid4", "vout", "n3", "well4"),
+    ("kb4", "p", "mid4", "n3", "vout", "well4"),
     ("kc4", "p", "well4", "w2", "mid4", "well4"),
-    ("kd4", "p", "well4", "mid4", "w2", "well4"),
+    ("kd4", "p", "well4", "n3", "w2", "well4"),
     ("kw1a", "p", "wellw1", "w1", "vout", "wellw1"),
     ("kw1b", "p", "wellw1", "vout", "w1", "wellw1"),
     ("kw2a", "p", "wellw2", "w2", "w1", "wellw2"),
@@ -43,6 +45,9 @@ DEVICES = (
 )
 
 SWITCHES = ("ms1", "ms2", "ms3", "ms4", "msw1", "msw2")  # judged for well bias
+
+# n-wells of the chain
+WELLS = ("well1", "well2", "well3", "well4", "wellw1", "wellw2")
 
 
 def nodes(devices=DEVICES):

@@ -17,7 +17,8 @@ QUIET = {
     "vbat": VBAT, "n1": 4.0, "n2": 5.0, "n3": 6.3, "w1": 6.2, "w2": 6.4,
     "well1": 6.5, "well2": 6.5, "well3": 6.5, "well4": 6.5, "wellw1": 6.2, "wellw2": 6.4,
     "gate1": 3.0, "gate2": 3.0, "gate3": 3.0, "gate4": 3.0, "gatew1": 3.0, "gatew2": 3.0,
-    "mid1": 5.5, "mid2": 5.5, "mid3": 5.5, "mid4": 5.5, "sw1": 3.0,
+    "mid1": 5.5, "mid2": 5.5, "mid3": 5.5, "mid4": 5.5,
+    "bias1": 3.0, "sw1": 3.0, "phi1": 0.0, "phi2s": 3.0,
 }
 
 
@@ -83,8 +84,8 @@ def enable(time, delay=ENABLE_DELAY):
     return np.interp(time, [delay, delay + EDGE], [0.0, VBAT])
 
 
-def quiet_nodes(time):
-    return {name: np.full_like(time, QUIET[name]) for name in nodes() if name != "vout"}
+def quiet_nodes(time, given=()):
+    return {name: np.full_like(time, QUIET[name]) for name in nodes() if name != "vout" and name not in given}
 
 
 def dip(signal, time, start, length, level):
@@ -146,7 +147,7 @@ def regulation_record(burst_cycles=BURST_CYCLES):
         "vout": vout,
         "iload": np.full_like(time, LOAD_CURRENT),
     }
-    vectors.update(quiet_nodes(time))
+    vectors.update(quiet_nodes(time, vectors))
     return vectors
 
 
@@ -159,7 +160,7 @@ def startup_record(vout_of_time, stop=20e-6):
         "vbat": np.full_like(time, VBAT),
         "vout": vout_of_time(time),
     }
-    vectors.update(quiet_nodes(time))
+    vectors.update(quiet_nodes(time, vectors))
     return vectors
 
 

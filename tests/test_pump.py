@@ -39,6 +39,23 @@ def test_regulation_one_burst_fails(tmp_path, run):
     assert code != 0 and out == "" and "bursts" in err
 
 
+def test_regulation_two_whole_bursts_after_the_first_fails(tmp_path, run):
+    record = helpers.regulation_record(burst_cycles=(12, 27, 42))
+    code, figures, out, err = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code != 0 and out == "" and "bursts" in err
+
+
+def test_regulation_enable_droop(tmp_path, run):
+    record = helpers.regulation_record()
+    time = record["time"]
+    at_enable = np.interp(ENABLE, time, record["vout"])
+    record["vout"] = dip(record["vout"], time, 400e-9, 20e-9, at_enable - 0.065)
+    code, figures, _, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["enable_droop_mv"] == pytest.approx(65.0, abs=0.5)
+    assert figures["ripple_pp"] == pytest.approx(0.080, rel=0.01)
+
+
 def test_regulation_without_enable_fails(tmp_path, run):
     record = helpers.regulation_record()
     record["en"][:] = 0.0
@@ -83,6 +100,41 @@ def test_well_forward_ignores_early_cycles(tmp_path, run):
     assert code == 0
     assert figures["well_forward_max"] == pytest.approx(0.25, abs=1e-9)
     assert "worst well_forward_max: ms1 at n1" in out
+
+
+# P+ DIFFUSIONS IN FLOATING WELLS
+
+WELL_PAIR = (
+    ("pa", "p", "da", "ga", "sa", "well3"),
+    ("pb", "p", "db", "gb", "sb", "well2"),
+    ("pn", "n", "dn", "gn", "sn", "0"),
+    ("pv", "p", "dv", "gv", "sv", "vbat"),
+)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.2, 0.45, ("pb", "db")), (0.45, 0.2, ("pa", "sa"))])
+def test_pdiff_forward_worst_in_both_orders(first, second, worst):
+    time = np.linspace(0, 100e-9, 101)
+    flat = lambda level: np.full_like(time, level)
+    vectors = {"time": time, "well3": flat(6.0), "well2": flat(6.0), "vbat": flat(3.0)}
+    vectors.update({name: flat(5.0) for name in ("da", "sa", "db", "sb", "dn", "sn", "dv", "sv")})
+    vectors["sa"] = dip(vectors["sa"], time, 20e-9, 5e-9, 6.0 + first)     # source of pa
+    vectors["db"] = dip(vectors["db"], time, 60e-9, 5e-9, 6.0 + second)    # drain of pb
+    vectors["dn"] = flat(9.0)                                              # n device, no well
+    vectors["sv"] = flat(8.0)                                              # well on vbat, not floating
+    value, device, terminal, _ = pump.pdiff_forward(vectors, 0.0, 100e-9, devices=WELL_PAIR)
+    assert value == pytest.approx(max(first, second))
+    assert (device, terminal) == worst
+
+
+def test_pdiff_forward_counts_every_p_device(tmp_path, run):
+    record = helpers.regulation_record()
+    record["mid3"] = dip(record["mid3"], record["time"], 2.0e-6, 20e-9, 6.5 + 0.35)
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["pdiff_forward_max"] == pytest.approx(0.35, abs=1e-9)
+    assert figures["well_forward_max"] == pytest.approx(0.0, abs=1e-9)
+    assert "worst pdiff_forward_max: ka3 at mid3" in out
 
 
 # DEVICE STRESS
