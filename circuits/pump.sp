@@ -23,9 +23,6 @@ xc2 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc4 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xkeep a b c mid well pump_keeper
-cwire_b b vss 60f
-cwire_gate gate vss 10f
-cwire_well well vss 20f
 .ends pump_cell
 
 * FIRST CELL
@@ -40,9 +37,6 @@ xc2 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc4 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xkeep a b c mid well pump_keeper
-cwire_b b vss 60f
-cwire_gate gate vss 10f
-cwire_well well vss 20f
 .ends pump_first
 
 * OUTPUT CELL
@@ -55,9 +49,6 @@ xc2 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc4 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xkeep a b c mid well pump_keeper
-cwire_b b vss 60f
-cwire_gate gate vss 10f
-cwire_well well vss 20f
 .ends pump_output
 
 * WELL CELL
@@ -70,9 +61,6 @@ xkb well a b well sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58
 xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF against a 20 fF gate
 xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=16 l=16     ; 0.5 pF, swing about 2.7 V or less with the wells it feeds
 xcw well b sky130_fd_pr__cap_mim_m3_1 w=10 l=10     ; the well follows a 1 ns step on b before the keeper acts
-cwire_b b vss 20f
-cwire_gate gate vss 5f
-cwire_well well vss 5f
 .ends pump_well
 
 .subckt pump vbat vss phi1 phi2 phi1s phi2s sw1 vout

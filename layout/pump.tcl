@@ -1,0 +1,498 @@
+# Draws the pump chain of circuits/pump.sp from the kit's device generators and writes
+# build/layout/pump.gds. Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump.tcl
+
+# CELL TYPES
+# Each well group is named by the local net of its n-well and lists its pfets as
+# {name finger_width fingers {drain gate source}}. The substrate group holds the nfets.
+# Capacitor groups are {width length units top bottom}, drawn as columns of two units
+# where units is even. Groups are placed left to right in the order written.
+
+set cell_types {
+    pump_first {
+        ports {a b c phi sw gate mid well vss}
+        wells {
+            well {
+                xms {10 4 {b gate a}}
+                xmb {3 1 {gate sw b}}
+                xkc {6 1 {well c mid}}
+                xkd {6 1 {well mid c}}
+            }
+            mid {
+                xka {4 1 {mid b a}}
+                xkb {4 1 {mid a b}}
+            }
+        }
+        substrate {
+            xmn {2 1 {gate sw vss}}
+        }
+        caps {
+            {35 36 4 b phi}
+        }
+    }
+    pump_cell {
+        ports {a b c phi phis bg gate mid well vss}
+        wells {
+            well {
+                xms {10 4 {b gate a}}
+                xmb {2 1 {gate bg b}}
+                xkc {6 1 {well c mid}}
+                xkd {6 1 {well mid c}}
+            }
+            mid {
+                xka {4 1 {mid b a}}
+                xkb {4 1 {mid a b}}
+            }
+        }
+        substrate {}
+        caps {
+            {35 36 4 b phi}
+            {16 16 1 gate phis}
+        }
+    }
+    pump_output {
+        ports {a b c phis bg gate mid well vss}
+        wells {
+            well {
+                xms {10 4 {b gate a}}
+                xmb {2 1 {gate bg b}}
+                xkc {6 1 {well c mid}}
+                xkd {6 1 {well mid c}}
+            }
+            mid {
+                xka {4 1 {mid b a}}
+                xkb {4 1 {mid a b}}
+            }
+        }
+        substrate {}
+        caps {
+            {35 36 4 b vss}
+            {16 16 1 gate phis}
+        }
+    }
+    pump_well {
+        ports {a b phi phis bg gate well vss}
+        wells {
+            well {
+                xms {4 1 {b gate a}}
+                xmb {1 1 {gate bg b}}
+                xka {3 1 {well b a}}
+                xkb {3 1 {well a b}}
+            }
+        }
+        substrate {}
+        caps {
+            {16 16 1 b phi}
+            {7 7 1 gate phis}
+            {10 10 1 well b}
+        }
+    }
+}
+
+# CHAIN
+# Instances and nets as in the subcircuit pump, left to right.
+
+set chain {
+    xcell1 pump_first  {vbat n1 n3 phi1 sw1 gate1 mid1 well1 vss}
+    xcell2 pump_cell   {n1 n2 vout phi2 phi1s n1 gate2 mid2 well2 vss}
+    xcell3 pump_cell   {n2 n3 w1 phi1 phi2s n2 gate3 mid3 well3 vss}
+    xcell4 pump_output {n3 vout w2 phi1s n3 gate4 mid4 well4 vss}
+    xwell1 pump_well   {vout w1 phi1 phi2s n2 gatew1 wellw1 vss}
+    xwell2 pump_well   {w1 w2 phi2 phi1s w1 gatew2 wellw2 vss}
+}
+
+set ports {vbat vss phi1 phi2 phi1s phi2s sw1 vout}
+
+# Nets that carry the pump current get wide tracks. The list also sets the track order,
+# from the capacitors upwards.
+set wide_nets {phi1 phi2 vss vbat n1 n2 n3 vout}
+set track_order {phi1 phi2 vss vbat n1 n2 n3 vout w1 w2 phi1s phi2s sw1}
+
+# SIZES (um)
+set gate_length 0.5
+set device_gap 1.6      ;# diffusion to diffusion inside a well
+set gate_reach 0.6      ;# gate strap left of the first diffusion
+set ring_margin 1.0     ;# device to guard-ring centre line
+set well_gap 3.2        ;# ring centre line to the next ring, keeps n-wells 2 um apart
+set cap_gap 1.2
+set cell_gap 3.0
+set stub_width 0.4
+set wide_track 2.0
+set narrow_track 0.8
+set track_space 0.6
+set channel_clearance 2.5   ;# MIM bottom plates to the first track, and tracks to the rings
+set substrate_margin 3.0
+
+# DRAWING HELPERS
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via {kind xc yc width height} {
+    set x1 [expr {$xc - $width / 2.0}]
+    set y1 [expr {$yc - $height / 2.0}]
+    box values [grid $x1]um [grid $y1]um [grid [expr {$x1 + $width}]]um [grid [expr {$y1 + $height}]]um
+    sky130::${kind}_draw
+}
+
+proc probe {layers x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    select clear
+    select area $layers
+    set found [select bbox]
+    select clear
+    return [lmap value $found {magic::i2u $value}]
+}
+
+proc cell_bbox {} {
+    select top cell
+    set found [select bbox]
+    select clear
+    return [lmap value $found {magic::i2u $value}]
+}
+
+proc place {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+}
+
+# DEVICE CELLS
+# One cell for each device size, drawn at its origin by the kit's generator. The probe
+# keeps the diffusion, the source and drain stripes (metal1) and the row of gate contacts
+# below the diffusion, in the cell's own coordinates.
+
+proc device_cell {kind width fingers} {
+    global device gate_length editing
+    set name [string map {. p} "sonrise_${kind}_w${width}_nf${fingers}"]
+    if {[info exists device($name)]} {
+        return $name
+    }
+    load $name
+    box values 0 0 0 0
+    set generator sky130::sky130_fd_pr__${kind}_g5v0d10v5
+    set parameters [dict merge [${generator}_defaults] \
+        [list w $width l $gate_length nf $fingers guard 0]]
+    ${generator}_draw $parameters
+    if {$kind eq "pfet"} {
+        set diffusion [probe mvpdiff,mvpdc,mvpfet -20 -20 20 20]
+    } else {
+        set diffusion [probe mvndiff,mvndc,mvnfet -20 -20 20 20]
+    }
+    lassign $diffusion dx1 dy1 dx2 dy2
+    set yc [expr {($dy1 + $dy2) / 2.0}]
+    lassign [probe m1 $dx1 [expr {$yc - 0.01}] $dx2 [expr {$yc + 0.01}]] sx1 - sx2 -
+    lassign [probe m1 $sx1 [expr {$yc - 0.01}] [expr {$sx1 + 0.3}] [expr {$yc + 0.01}]] - - first -
+    set stripe_width [expr {$first - $sx1}]
+    set pitch [expr {($sx2 - $sx1 - $stripe_width) / $fingers}]
+    set stripes {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        lappend stripes [expr {$sx1 + $stripe_width / 2.0 + $j * $pitch}]
+    }
+    set x0 [lindex $stripes 0]
+    lassign [probe m1 [expr {$x0 - 0.01}] -20 [expr {$x0 + 0.01}] 20] - ty1 - ty2
+    set pads [probe m1 [expr {$dx1 - 1}] [expr {$dy1 - 2}] [expr {$dx2 + 1}] [expr {$ty1 - 0.01}]]
+    set device($name) [dict create diffusion $diffusion stripes $stripes \
+        stripe_y [list $ty1 $ty2] pads $pads]
+    load $editing
+    return $name
+}
+
+# Guard ring by the kit's own guard-ring routine, with metal1 on one side (viagb for the
+# bottom, viagl for the left) for the tie. An n+ ring fills its inside with n-well.
+proc ring_cell {kind width height {tie viagb}} {
+    global ring editing
+    set name [string map {. p} "sonrise_ring_${kind}_[grid $width]x[grid $height]_$tie"]
+    if {[info exists ring($name)]} {
+        return $name
+    }
+    load $name
+    box values 0 0 0 0
+    if {$kind eq "n"} {
+        set types {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell
+            guard_sub_type nwell guard_sub_surround 0.33 sub_surround 0.33}
+    } else {
+        set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type pwell
+            guard_sub_type pwell guard_sub_surround 0.18 sub_surround 0.18}
+    }
+    sky130::guard_ring $width $height [dict merge $sky130::ruleset $types [list full_metal 1 $tie 100]]
+    set ring($name) 1
+    load $editing
+    return $name
+}
+
+proc mim_cell {width length units} {
+    global mim editing
+    set name [string map {. p} "sonrise_mim_${width}x${length}_$units"]
+    if {[info exists mim($name)]} {
+        return $name
+    }
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $width l $length ny $units]]
+    lassign [cell_bbox] x1 y1 x2 y2
+    set strip [probe m4 [expr {$x2 - 0.8}] [expr {$y2 - 3}] $x2 $y2]
+    set plate [probe m4 $x1 [expr {$y2 - 3}] [expr {$x1 + 2}] $y2]
+    set mim($name) [dict create bbox [list $x1 $y1 $x2 $y2] strip $strip plate $plate]
+    load $editing
+    return $name
+}
+
+# CONNECTIONS
+# Every terminal reaches its net's track in the channel: devices from above on metal2
+# stubs, capacitors from below on metal4 tabs. The tracks are metal3.
+
+set links {}
+
+proc link {net x y layer width} {
+    global links
+    lappend links [list $net $x $y $layer $width]
+}
+
+proc stub {net x y} {
+    global stub_width
+    via via1 $x $y 0.26 0.26
+    link $net $x $y m2 $stub_width
+}
+
+# WELL AND SUBSTRATE GROUPS
+# Drawn in the device row with the bottom ring side at y = 0. Each source or drain stripe
+# and each gate strap gets a via to metal2, and the ring a tie on its bottom side.
+
+proc draw_group {kind net devices x0 nets} {
+    global device device_gap gate_reach ring_margin
+    set x [expr {$x0 + $ring_margin + $gate_reach}]
+    set top 0.0
+    set placed {}
+    foreach {name spec} $devices {
+        lassign $spec width fingers terminals
+        set cell [device_cell [expr {$kind eq "n" ? "pfet" : "nfet"}] $width $fingers]
+        lassign [dict get $device($cell) diffusion] dx1 dy1 dx2 dy2
+        lassign [dict get $device($cell) pads] px1 py1 px2 py2
+        set ox [expr {$x - $dx1}]
+        set oy [expr {$ring_margin - $py1}]
+        lappend placed [list $cell $ox $oy $terminals]
+        set top [expr {max($top, $oy + $dy2)}]
+        set x [expr {$ox + $dx2 + $device_gap + $gate_reach}]
+    }
+    set x2 [expr {$x - $device_gap - $gate_reach + $ring_margin}]
+    set y2 [expr {$top + $ring_margin}]
+    set ring_name [ring_cell $kind [expr {$x2 - $x0}] $y2]
+    place $ring_name [expr {($x0 + $x2) / 2.0}] [expr {$y2 / 2.0}]
+    stub [dict get $nets $net] [expr {$x0 + 0.3}] 0.0
+
+    foreach item $placed {
+        lassign $item cell ox oy terminals
+        place $cell $ox $oy
+        set data $device($cell)
+        lassign [lmap terminal $terminals {dict get $nets $terminal}] drain gate source
+        lassign [dict get $data stripe_y] ty1 ty2
+        set ys [expr {$oy + ($ty1 + $ty2) / 2.0}]
+        set j 0
+        foreach xs [dict get $data stripes] {
+            stub [expr {$j % 2 ? $drain : $source}] [expr {$ox + $xs}] $ys
+            incr j
+        }
+        lassign [dict get $data diffusion] dx1
+        lassign [dict get $data pads] px1 py1 px2 py2
+        set xg [expr {$ox + $dx1 - $gate_reach}]
+        rect m1 [expr {$xg - 0.18}] [expr {$oy + $py1}] [expr {$ox + $px2}] [expr {$oy + $py2}]
+        stub $gate $xg [expr {$oy + ($py1 + $py2) / 2.0}]
+    }
+    return $x2
+}
+
+# CAPACITOR GROUPS
+# Drawn below the channel with their top edges at y = 0, in columns of up to two units.
+# The top plate leaves on a tab at its left end, the bottom plate on the kit's contact
+# strip at the right, widened once it clears the capacitor.
+
+proc draw_caps {spec x0 nets} {
+    global mim cap_gap
+    lassign $spec width length units top_net bottom_net
+    set column [expr {min($units, 2)}]
+    set cell [mim_cell $width $length $column]
+    set data $mim($cell)
+    lassign [dict get $data bbox] bx1 by1 bx2 by2
+    lassign [dict get $data plate] - - - plate_top
+    lassign [dict get $data strip] sx1 - sx2 strip_top
+    set plate_x1 [expr {$bx1 + 1.0}]
+    set plate_x2 [expr {$bx1 + min(4.0, $width / 2.0)}]
+    set x $x0
+    for {set n 0} {$n < $units / $column} {incr n} {
+        set ox [expr {$x - $bx1}]
+        set oy [expr {-$by2}]
+        place $cell $ox $oy
+        rect m4 [expr {$ox + $plate_x1}] [expr {$oy + $plate_top - 1.0}] [expr {$ox + $plate_x2}] 0.6
+        link [dict get $nets $top_net] [expr {$ox + ($plate_x1 + $plate_x2) / 2.0}] 0.6 m4 \
+            [expr {$plate_x2 - $plate_x1}]
+        rect m4 [expr {$ox + $sx1}] [expr {$oy + $strip_top - 0.5}] [expr {$ox + $sx2}] 0.6
+        set tab_x1 [expr {$ox + $sx1 - 1.0}]
+        set tab_x2 [expr {$ox + $sx2}]
+        rect m4 $tab_x1 0.6 $tab_x2 1.2
+        link [dict get $nets $bottom_net] [expr {($tab_x1 + $tab_x2) / 2.0}] 0.6 m4 [expr {$tab_x2 - $tab_x1}]
+        set x [expr {$x + $bx2 - $bx1 + $cap_gap}]
+    }
+    return [expr {$x - $cap_gap}]
+}
+
+# BUILD
+
+set editing sonrise_pump_devices
+load $editing
+set editing pump
+load $editing
+
+# capacitors in the top cell, device groups in the device row, cell by cell
+set x 0.0
+foreach {instance type actual} $chain {
+    set nets {}
+    foreach port [dict get $cell_types $type ports] net $actual {
+        dict set nets $port $net
+    }
+    set editing pump
+    load $editing
+    set right $x
+    foreach spec [dict get $cell_types $type caps] {
+        set right [expr {[draw_caps $spec $right $nets] + $cap_gap}]
+    }
+    set caps_right [expr {$right - $cap_gap}]
+
+    set editing sonrise_pump_devices
+    load $editing
+    set right $x
+    foreach {net devices} [dict get $cell_types $type wells] {
+        set right [expr {[draw_group n $net $devices $right $nets] + $well_gap}]
+    }
+    set substrate [dict get $cell_types $type substrate]
+    if {[llength $substrate]} {
+        set right [expr {[draw_group p vss $substrate $right $nets] + $well_gap}]
+    }
+    set x [expr {max($caps_right, $right - $well_gap) + $cell_gap}]
+}
+set chain_right [expr {$x - $cell_gap}]
+set editing pump
+load $editing
+
+# tracks, packed first fit from the capacitors upwards; ports run to the left edge
+set left_edge [expr {-$substrate_margin - 2.0}]
+set span {}
+foreach item $links {
+    lassign $item net xl - - width
+    set lo [expr {$xl - $width / 2.0 - 0.5}]
+    set hi [expr {$xl + $width / 2.0 + 0.5}]
+    if {$net in $ports} {
+        set lo $left_edge
+    }
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] old_lo old_hi
+        set lo [expr {min($lo, $old_lo)}]
+        set hi [expr {max($hi, $old_hi)}]
+    }
+    dict set span $net [list $lo $hi]
+}
+set order $track_order
+foreach net [lsort -command {apply {{a b} {
+    expr {[lindex [dict get $::span $a] 0] < [lindex [dict get $::span $b] 0] ? -1 : 1}
+}}} [dict keys $span]] {
+    if {$net ni $order} {
+        lappend order $net
+    }
+}
+set rows {}
+foreach net $order {
+    lassign [dict get $span $net] lo hi
+    set width [expr {$net in $wide_nets ? $wide_track : $narrow_track}]
+    set chosen -1
+    set index 0
+    foreach row $rows {
+        lassign $row row_width intervals
+        set free [expr {$row_width == $width}]
+        foreach interval $intervals {
+            lassign $interval a b
+            if {$lo < $b + $track_space && $hi > $a - $track_space} {
+                set free 0
+            }
+        }
+        if {$free} {
+            set chosen $index
+            break
+        }
+        incr index
+    }
+    if {$chosen < 0} {
+        lappend rows [list $width [list [list $lo $hi]]]
+        set chosen [expr {[llength $rows] - 1}]
+    } else {
+        lset rows $chosen 1 end+1 [list $lo $hi]
+    }
+    set track_row($net) $chosen
+}
+set y $channel_clearance
+set index 0
+foreach row $rows {
+    set width [lindex $row 0]
+    set row_y($index) [expr {$y + $width / 2.0}]
+    set y [expr {$y + $width + $track_space}]
+    incr index
+}
+set channel_top [expr {$y - $track_space}]
+set device_y [expr {$channel_top + $channel_clearance + 0.5}]
+
+place sonrise_pump_devices 0 $device_y
+foreach net $order {
+    set y $row_y($track_row($net))
+    set width [lindex $rows $track_row($net) 0]
+    lassign [dict get $span $net] lo hi
+    rect m3 $lo [expr {$y - $width / 2.0}] $hi [expr {$y + $width / 2.0}]
+    if {$net ni $ports} {
+        box values [grid [expr {$lo + 0.5}]]um [grid $y]um [grid [expr {$lo + 0.5}]]um [grid $y]um
+        label $net c m3
+    }
+    set track_y($net) $y
+    set track_width($net) $width
+}
+foreach item $links {
+    lassign $item net xl yl layer width
+    set y $track_y($net)
+    set height [expr {$track_width($net) - 0.2}]
+    if {$layer eq "m2"} {
+        rect m2 [expr {$xl - $width / 2.0}] $y [expr {$xl + $width / 2.0}] [expr {$device_y + $yl}]
+        via via2 $xl $y $width $height
+    } else {
+        rect m4 [expr {$xl - $width / 2.0}] $yl [expr {$xl + $width / 2.0}] $y
+        via via3 $xl $y [expr {$width - 0.1}] $height
+    }
+}
+
+# substrate ring, tied to vss on its left side
+lassign [cell_bbox] x1 y1 x2 y2
+set ring_x1 [expr {-$substrate_margin}]
+set ring_x2 [expr {$chain_right + $substrate_margin}]
+set ring_y1 [expr {$y1 - $substrate_margin}]
+set ring_y2 [expr {$y2 + $substrate_margin}]
+place [ring_cell p [expr {$ring_x2 - $ring_x1}] [expr {$ring_y2 - $ring_y1}] viagl] \
+    [expr {($ring_x1 + $ring_x2) / 2.0}] [expr {($ring_y1 + $ring_y2) / 2.0}]
+via via1 $ring_x1 $track_y(vss) 0.26 0.26
+via via2 $ring_x1 $track_y(vss) 0.28 0.28
+
+# ports, in the order of the subcircuit
+set index 1
+foreach net $ports {
+    box values [grid [expr {$left_edge + 0.5}]]um [grid $track_y($net)]um [grid [expr {$left_edge + 0.5}]]um [grid $track_y($net)]um
+    label $net c m3
+    port make $index
+    incr index
+}
+
+# WRITE
+file mkdir build/layout
+select top cell
+gds write build/layout/pump.gds
+quit -noprompt
