@@ -2,9 +2,9 @@ CONFIG := signoff/sonrise.toml
 CORNER := tt
 BENCHES := startup regulation capability switch reenable clock comparison ratio model agreement
 
-.PHONY: check test signoff lock sim $(BENCHES)
+.PHONY: check test layout signoff lock sim $(BENCHES)
 
-check: test signoff
+check: layout test signoff
 
 test:
 	python3 -m pytest -q tests
@@ -17,6 +17,14 @@ signoff:
 	  signoff run "$$config" | tee build/signoff.$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
+
+# Magic stays silent on a failing script, so the GDS is removed first and checked after.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/pump.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump.tcl \
+	  < /dev/null > build/layout/pump.log 2>&1
+	@test -s build/layout/pump.gds || { tail -n 20 build/layout/pump.log; exit 1; }
 
 lock:
 	signoff lock
