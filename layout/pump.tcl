@@ -1,12 +1,8 @@
-# Draws the pump chain of circuits/pump.sp from the kit's device generators and writes
-# build/layout/pump.gds. Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump.tcl
-
 # CELL TYPES
-# Each well group is named by the local net of its n-well and lists its pfets as
-# {name finger_width fingers {drain gate source}}. The substrate group holds the nfets.
-# Capacitor groups are {width length units top bottom}, drawn as columns of two units
-# where units is even. Groups are placed left to right in the order written.
+# A well group is named by the net of its n-well and lists its pfets as
+# {name finger_width fingers {drain gate source}}. The substrate group lists its nfets alike.
+# A capacitor group is {width length units top bottom}, with units 1 or even.
+# Groups are placed left to right in the order written.
 
 set cell_types {
     pump_first {
@@ -90,7 +86,6 @@ set cell_types {
 }
 
 # CHAIN
-# Instances and nets as in the subcircuit pump, left to right.
 
 set chain {
     xcell1 pump_first  {vbat n1 n3 phi1 sw1 gate1 mid1 well1 vss}
@@ -103,8 +98,8 @@ set chain {
 
 set ports {vbat vss phi1 phi2 phi1s phi2s sw1 vout}
 
-# Nets that carry the pump current get wide tracks. The list also sets the track order,
-# from the capacitors upwards.
+# TRACKS
+# Nets that carry the pump current get wide tracks. The order runs from the capacitors up.
 set wide_nets {phi1 phi2 vss vbat n1 n2 n3 vout}
 set track_order {phi1 phi2 vss vbat n1 n2 n3 vout w1 w2 phi1s phi2s sw1}
 
@@ -112,11 +107,11 @@ set track_order {phi1 phi2 vss vbat n1 n2 n3 vout w1 w2 phi1s phi2s sw1}
 set gate_length 0.5
 set device_gap 1.6      ;# diffusion to diffusion inside a well
 set gate_reach 0.6      ;# gate strap left of the first diffusion
-set ring_margin 1.0     ;# device to guard-ring centre line
+set ring_margin 1.4     ;# gate contacts to guard-ring centre line
 set well_gap 3.2        ;# ring centre line to the next ring, keeps n-wells 2 um apart
 set cap_gap 1.2
 set cell_gap 3.0
-set stub_width 0.4
+set stub_width 0.5
 set wide_track 2.0
 set narrow_track 0.8
 set track_space 0.6
@@ -163,9 +158,9 @@ proc place {cell x y} {
 }
 
 # DEVICE CELLS
-# One cell for each device size, drawn at its origin by the kit's generator. The probe
-# keeps the diffusion, the source and drain stripes (metal1) and the row of gate contacts
-# below the diffusion, in the cell's own coordinates.
+# The kit's generators draw at the origin of the edit cell, whatever the box, so each size
+# gets a cell of its own. The probes read back the diffusion, the source and drain stripes
+# and the lower gate contacts, in the cell's coordinates.
 
 proc device_cell {kind width fingers} {
     global device gate_length editing
@@ -203,11 +198,12 @@ proc device_cell {kind width fingers} {
     return $name
 }
 
-# Guard ring by the kit's own guard-ring routine, with metal1 on one side (viagb for the
-# bottom, viagl for the left) for the tie. An n+ ring fills its inside with n-well.
-proc ring_cell {kind width height {tie viagb}} {
+# Guard ring by the kit's own guard-ring routine, with metal1 strapped along every side.
+# The straps stop short of the corners, where the kit's side contacts would meet. An n+
+# ring fills its inside with n-well.
+proc ring_cell {kind width height} {
     global ring editing
-    set name [string map {. p} "sonrise_ring_${kind}_[grid $width]x[grid $height]_$tie"]
+    set name [string map {. p} "sonrise_ring_${kind}_[grid $width]x[grid $height]"]
     if {[info exists ring($name)]} {
         return $name
     }
@@ -220,7 +216,17 @@ proc ring_cell {kind width height {tie viagb}} {
         set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type pwell
             guard_sub_type pwell guard_sub_surround 0.18 sub_surround 0.18}
     }
-    sky130::guard_ring $width $height [dict merge $sky130::ruleset $types [list full_metal 1 $tie 100]]
+    sky130::guard_ring $width $height [dict merge $sky130::ruleset $types {full_metal 1}]
+    set x [expr {$width / 2.0}]
+    set y [expr {$height / 2.0}]
+    foreach {x1 y1 x2 y2 direction} [list \
+        [expr {0.5 - $x}] [expr {-$y - 0.085}] [expr {$x - 0.5}] [expr {0.085 - $y}] horz \
+        [expr {0.5 - $x}] [expr {$y - 0.085}] [expr {$x - 0.5}] [expr {$y + 0.085}] horz \
+        [expr {-$x - 0.085}] [expr {0.5 - $y}] [expr {0.085 - $x}] [expr {$y - 0.5}] vert \
+        [expr {$x - 0.085}] [expr {0.5 - $y}] [expr {$x + 0.085}] [expr {$y - 0.5}] vert] {
+        box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+        sky130::mcon_draw $direction
+    }
     set ring($name) 1
     load $editing
     return $name
@@ -245,8 +251,8 @@ proc mim_cell {width length units} {
 }
 
 # CONNECTIONS
-# Every terminal reaches its net's track in the channel: devices from above on metal2
-# stubs, capacitors from below on metal4 tabs. The tracks are metal3.
+# Every terminal reaches its net's metal3 track in the channel, devices from above on
+# metal2 stubs and capacitors from below on metal4 tabs.
 
 set links {}
 
@@ -262,8 +268,7 @@ proc stub {net x y} {
 }
 
 # WELL AND SUBSTRATE GROUPS
-# Drawn in the device row with the bottom ring side at y = 0. Each source or drain stripe
-# and each gate strap gets a via to metal2, and the ring a tie on its bottom side.
+# The bottom side of the ring lies at y = 0 of the device row.
 
 proc draw_group {kind net devices x0 nets} {
     global device device_gap gate_reach ring_margin
@@ -272,7 +277,7 @@ proc draw_group {kind net devices x0 nets} {
     set placed {}
     foreach {name spec} $devices {
         lassign $spec width fingers terminals
-        set cell [device_cell [expr {$kind eq "n" ? "pfet" : "nfet"}] $width $fingers]
+        set cell [device_cell $kind $width $fingers]
         lassign [dict get $device($cell) diffusion] dx1 dy1 dx2 dy2
         lassign [dict get $device($cell) pads] px1 py1 px2 py2
         set ox [expr {$x - $dx1}]
@@ -283,9 +288,9 @@ proc draw_group {kind net devices x0 nets} {
     }
     set x2 [expr {$x - $device_gap - $gate_reach + $ring_margin}]
     set y2 [expr {$top + $ring_margin}]
-    set ring_name [ring_cell $kind [expr {$x2 - $x0}] $y2]
+    set ring_name [ring_cell [expr {$kind eq "pfet" ? "n" : "p"}] [expr {$x2 - $x0}] $y2]
     place $ring_name [expr {($x0 + $x2) / 2.0}] [expr {$y2 / 2.0}]
-    stub [dict get $nets $net] [expr {$x0 + 0.3}] 0.0
+    stub [dict get $nets $net] [expr {$x0 + 0.7}] 0.0
 
     foreach item $placed {
         lassign $item cell ox oy terminals
@@ -309,9 +314,8 @@ proc draw_group {kind net devices x0 nets} {
 }
 
 # CAPACITOR GROUPS
-# Drawn below the channel with their top edges at y = 0, in columns of up to two units.
-# The top plate leaves on a tab at its left end, the bottom plate on the kit's contact
-# strip at the right, widened once it clears the capacitor.
+# Top edges at y = 0, below the channel. The top plate leaves on a tab at its left end,
+# the bottom plate on the kit's contact strip at the right.
 
 proc draw_caps {spec x0 nets} {
     global mim cap_gap
@@ -368,11 +372,11 @@ foreach {instance type actual} $chain {
     load $editing
     set right $x
     foreach {net devices} [dict get $cell_types $type wells] {
-        set right [expr {[draw_group n $net $devices $right $nets] + $well_gap}]
+        set right [expr {[draw_group pfet $net $devices $right $nets] + $well_gap}]
     }
     set substrate [dict get $cell_types $type substrate]
     if {[llength $substrate]} {
-        set right [expr {[draw_group p vss $substrate $right $nets] + $well_gap}]
+        set right [expr {[draw_group nfet vss $substrate $right $nets] + $well_gap}]
     }
     set x [expr {max($caps_right, $right - $well_gap) + $cell_gap}]
 }
@@ -380,7 +384,7 @@ set chain_right [expr {$x - $cell_gap}]
 set editing pump
 load $editing
 
-# tracks, packed first fit from the capacitors upwards; ports run to the left edge
+# tracks, packed first fit, ports run to the left edge
 set left_edge [expr {-$substrate_margin - 2.0}]
 set span {}
 foreach item $links {
@@ -477,7 +481,7 @@ set ring_x1 [expr {-$substrate_margin}]
 set ring_x2 [expr {$chain_right + $substrate_margin}]
 set ring_y1 [expr {$y1 - $substrate_margin}]
 set ring_y2 [expr {$y2 + $substrate_margin}]
-place [ring_cell p [expr {$ring_x2 - $ring_x1}] [expr {$ring_y2 - $ring_y1}] viagl] \
+place [ring_cell p [expr {$ring_x2 - $ring_x1}] [expr {$ring_y2 - $ring_y1}]] \
     [expr {($ring_x1 + $ring_x2) / 2.0}] [expr {($ring_y1 + $ring_y2) / 2.0}]
 via via1 $ring_x1 $track_y(vss) 0.26 0.26
 via via2 $ring_x1 $track_y(vss) 0.28 0.28
