@@ -78,7 +78,7 @@ xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=16 l=16     ; 0.5 pF, swing about 2.5 V o
 xcell1 vbat n1 n3 phi1 sw1 phi2s bias1 gate1 mid1 well1 vss pump_first
 xcell2 n1 n2 vout phi2 phi1s n2 phi2 n1 gate2 mid2 well2 vss pump_cell
 xcell3 n2 n3 w1 phi1 phi2s n2 phi2 n2 gate3 mid3 well3 vss pump_cell
-xcell4 n3 vout w2 phi1s n3 phi1 n3 gate4 mid4 well4 vss pump_output
+xcell4 n3 vout w2 phi1s w1 phi1 n3 gate4 mid4 well4 vss pump_output
 xwell1 vout w1 phi1 phi2s gatew1 wellw1 vss pump_well
 xwell2 w1 w2 phi2 phi1s gatew2 wellw2 vss pump_well
 .ends pump

@@ -37,7 +37,7 @@ DEVICES = (
     ("ka4", "p", "mid4", "vout", "n3", "well4"),
     ("kb4", "p", "mid4", "n3", "vout", "well4"),
     ("kc4", "p", "well4", "w2", "mid4", "well4"),
-    ("kd4", "p", "well4", "n3", "w2", "well4"),
+    ("kd4", "p", "well4", "w1", "w2", "well4"),
     ("kw1a", "p", "wellw1", "w1", "vout", "wellw1"),
     ("kw1b", "p", "wellw1", "vout", "w1", "wellw1"),
     ("kw2a", "p", "wellw2", "w2", "w1", "wellw2"),
