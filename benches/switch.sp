@@ -20,13 +20,18 @@ rhold vout hold 1
 .param vstart=6.0
 .include benches/near_trip.inc
 
-.save v(vbat) v(vout) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3)
+* CAPACITOR PROBE, ONE PUMP CELL OF MIM
+* The drawn pump is simulated from its extraction, whose devices carry no schematic names, so
+* a switch current is read as C dV/dt of the capacitor that it charges.
+vcap plate 0 pwl(0 0 1u 0 3u 2)
+xcap1 plate 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=36
+xcap2 plate 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=36
+xcap3 plate 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=36
+xcap4 plate 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=36
+
+.save v(vbat) v(vout) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) i(vcap) i(vhold)
 .save v(xdut.xpump.gate1) v(xdut.xpump.gate2) v(xdut.xpump.gate3) v(xdut.xpump.gate4)
 .save v(xdut.xpump.well1) v(xdut.xpump.well2) v(xdut.xpump.well3) v(xdut.xpump.well4)
-.save @m.xdut.xpump.xcell1.xms.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xpump.xcell2.xms.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xpump.xcell3.xms.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xpump.xcell4.xms.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .tran 2n 6u uic
 
@@ -37,19 +42,27 @@ run
 
 * ON-RESISTANCE AT MID-WINDOW
 * Cells 2 and 4 conduct while clk is high, cells 1 and 3 while it is low, so the last period's
-* mid points are fixed by the bench clock.
+* mid points are fixed by the bench clock. The receiving cell's clock rests low meanwhile.
+meas tran icap avg i(vcap) from=1.5u to=2.5u
+let cpump = -icap / 1e6
 meas tran a1 find v(vbat) at=5.973u
 meas tran b1 find v(xdut.xpump.n1) at=5.973u
-meas tran i1 find @m.xdut.xpump.xcell1.xms.msky130_fd_pr__pfet_g5v0d10v5[id] at=5.973u
+meas tran e1 find v(xdut.xpump.n1) at=5.975u
+meas tran f1 find v(xdut.xpump.n1) at=5.971u
 meas tran a2 find v(xdut.xpump.n1) at=5.923u
 meas tran b2 find v(xdut.xpump.n2) at=5.923u
-meas tran i2 find @m.xdut.xpump.xcell2.xms.msky130_fd_pr__pfet_g5v0d10v5[id] at=5.923u
+meas tran e2 find v(xdut.xpump.n2) at=5.925u
+meas tran f2 find v(xdut.xpump.n2) at=5.921u
 meas tran a3 find v(xdut.xpump.n2) at=5.973u
 meas tran b3 find v(xdut.xpump.n3) at=5.973u
-meas tran i3 find @m.xdut.xpump.xcell3.xms.msky130_fd_pr__pfet_g5v0d10v5[id] at=5.973u
+meas tran e3 find v(xdut.xpump.n3) at=5.975u
+meas tran f3 find v(xdut.xpump.n3) at=5.971u
 meas tran a4 find v(xdut.xpump.n3) at=5.923u
 meas tran b4 find v(vout) at=5.923u
-meas tran i4 find @m.xdut.xpump.xcell4.xms.msky130_fd_pr__pfet_g5v0d10v5[id] at=5.923u
+meas tran i4 find i(vhold) at=5.923u
+let i1 = cpump * (e1 - f1) / 4n
+let i2 = cpump * (e2 - f2) / 4n
+let i3 = cpump * (e3 - f3) / 4n
 
 let ron1 = abs((a1 - b1) / i1)
 let ron2 = abs((a2 - b2) / i2)

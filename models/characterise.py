@@ -72,9 +72,10 @@ def run_spice(corner, name, deck, raw_names):
 # flip-flops, and the .ic values hold the chain near its working levels. Under uic the
 # clock generator can stall in its first picoseconds, so uic is not used.
 
-SWITCH_DEVICE = "@m.xpump.xcell{k}.xms.msky130_fd_pr__pfet_g5v0d10v5[id]"
+# The drawn pump is simulated from its extraction, whose devices carry no schematic names, so
+# each switch current is read as the current into the pump capacitor that it charges.
 SWITCH_VECTORS = ["vbat", "clk", "phi1s", "phi2s", "sw1", "n1", "n2", "n3", "vout",
-                  "id1", "id2", "id3", "id4", "idivider", "ihold", "icap"]
+                  "idivider", "ihold", "icap"]
 SWITCH_STOP = 4e-6
 
 
@@ -93,9 +94,6 @@ rreference reference vref 10k
 
 
 def switch_deck(corner):
-    devices = [SWITCH_DEVICE.format(k=k) for k in range(1, 5)]
-    lets = "\n".join(f"let id{k} = {device}" for k, device in enumerate(devices, 1))
-    saves = "\n".join(f".save {device}" for device in devices)
     return f"""sonrise model characterisation, pump switches into {HOLD} V
 
 .include {corner.header}
@@ -120,13 +118,11 @@ vcap plate 0 pwl(0 0 1u 0 3u {CAP_SLOPE * 2e-6:g})
 
 .save v(vbat) v(clk) v(phi1s) v(phi2s) v(sw1) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(vout)
 .save i(vdivider) i(vhold) i(vcap)
-{saves}
 .tran 0.2n {SWITCH_STOP:g}
 
 .control
 set num_threads=1
 run
-{lets}
 let n1 = v(xpump.n1)
 let n2 = v(xpump.n2)
 let n3 = v(xpump.n3)
@@ -204,6 +200,18 @@ def switch_parameters(vectors):
         raise MeasureError("fewer than three clock edges in the last microsecond")
     frequency = 1.0 / period(edges)
 
+    # PUMP CAPACITOR
+    cpump = -mean(time, vectors["icap"], 1.5e-6, 2.5e-6) / CAP_SLOPE
+    if not 1e-12 < cpump < 100e-12:
+        raise MeasureError(f"pump capacitor {cpump:.3g} F")
+
+    # SWITCH CURRENTS
+    # A switch charges the next cell's capacitor while that cell's clock rests low, so its
+    # current is C dV/dt of the receiving node. Cell 4 charges the held output. The node's
+    # wiring and well capacitance are left out, which reads Ron a little high.
+    currents = {cell: cpump * np.gradient(vectors[node], time) for cell, node in ((1, "n1"), (2, "n2"), (3, "n3"))}
+    currents[4] = vectors["ihold"]
+
     # SWITCH WINDOWS
     # Cells 2 and 4 conduct while phi1s is low, cell 3 while phi2s is low, cell 1 while sw1 is high.
     clocks = {1: ("sw1", False), 2: ("phi1s", True), 3: ("phi2s", True), 4: ("phi1s", True)}
@@ -217,13 +225,8 @@ def switch_parameters(vectors):
         start, end = found[-1]
         widths.append(end - start)
         source, drain = terminals[cell]
-        ron[cell] = on_resistance(time, vectors[source], vectors[drain], vectors[f"id{cell}"], start, end)
+        ron[cell] = on_resistance(time, vectors[source], vectors[drain], currents[cell], start, end)
     on_time = min(widths)
-
-    # PUMP CAPACITOR
-    cpump = -mean(time, vectors["icap"], 1.5e-6, 2.5e-6) / CAP_SLOPE
-    if not 1e-12 < cpump < 100e-12:
-        raise MeasureError(f"pump capacitor {cpump:.3g} F")
 
     # OUTPUT CURRENT AND EFFECTIVE PARASITIC
     # Voc follows from the measured current at 6.0 V and the Rout law. Cp is then the value
