@@ -26,6 +26,8 @@ set num_threads=1
 save v(out) v(div) v(vref) v(en) v(top) v(vbat) i(vbat)
 
 * SWEEP RUN
+* The ratio is read before enable. The tap still carries the enable kick at 4 us, which set the
+* step levels 1 mV low at ff_hot.
 * The top of the divider ramps 0.24 V up and down at 10 V/ms, so div moves 1 mV/us.
 tran 1n 54u 0 20n
 let half = v(vbat)[0]/2
@@ -45,8 +47,8 @@ meas tran t_en when v(en)=$&half rise=1
 meas tran t_wake when v(out)=$&half rise=1
 meas tran t_fall when v(out)=$&half fall=1 from=4u
 meas tran t_rise when v(out)=$&half rise=1 from=30u
-meas tran ratio_top find v(top) at=3.9u
-meas tran ratio_div find v(div) at=3.9u
+meas tran ratio_top find v(top) at=0.9u
+meas tran ratio_div find v(div) at=0.9u
 
 let ok_sweep = 0
 if t_fall > 0
