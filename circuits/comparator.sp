@@ -18,11 +18,11 @@ XMoff_nb nb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.1
 XMoff_pb pb en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE REPLICA
-* vref reaches its input device through half the divider tap's impedance, 135 kOhm
-* and 2 pF, so most of the tail's kick at enable is common mode. The full 270 kOhm over-corrects
-* and the first burst overshoots to 6.30 V at ff_hot.
-XRrep1 vref vrep1 vss sky130_fd_pr__res_xhigh_po_1p41 l=45.7
-XRrep2 vrep1 vrep vss sky130_fd_pr__res_xhigh_po_1p41 l=45.7
+* vref reaches its input device through a copy of the divider tap's source impedance, 270 kOhm
+* and 2 pF, so the tail's kick at enable is common mode and both inputs recover together.
+* Half of it let the tap recover last and held off the first request by about 1 us.
+XRrep1 vref vrep1 vss sky130_fd_pr__res_xhigh_po_1p41 l=91.4
+XRrep2 vrep1 vrep vss sky130_fd_pr__res_xhigh_po_1p41 l=91.4
 XCrep1 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCrep2 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCrep3 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
