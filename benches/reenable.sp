@@ -22,7 +22,7 @@ chold vout 0 1n
 .include benches/near_trip.inc
 
 .save v(vout) v(xdut.phi1)
-.tran 5n 40u uic
+.tran 5n 40u
 
 .control
 set num_threads=1

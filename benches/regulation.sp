@@ -28,7 +28,7 @@ rload load 0 {rload}
 
 .include benches/probes_save.inc
 
-.tran 5n {tstop} uic
+.tran 5n {tstop}
 
 .control
 set num_threads=1
