@@ -2,7 +2,7 @@ CONFIG := signoff/sonrise.toml
 CORNER := tt
 BENCHES := startup regulation capability switch reenable clock comparison ratio model agreement
 
-.PHONY: check test layout signoff lock sim $(BENCHES)
+.PHONY: check test layout picture signoff lock sim $(BENCHES)
 
 check: layout test signoff
 
@@ -28,6 +28,10 @@ layout:
 
 lock:
 	signoff lock
+
+# layout/pump.png is generated from the drawn pump by layout/picture.py
+picture: layout
+	klayout -zz -r layout/picture.py
 
 sim: startup
 
