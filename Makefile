@@ -35,5 +35,5 @@ picture: layout
 
 sim: startup
 
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

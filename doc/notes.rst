@@ -54,6 +54,42 @@ Pump chain
   keeper's second pair has little drive at that moment. The main-clock swing limiter is the cure
   (listed).
 
+Pump chain, revision 2
+----------------------
+
+The figures below are from regulation runs at ff_hot and 120 kOhm of the schematic pump, with the
+clock generator's output stages fed from an ideal rail at min(vbat, 2.5 V) in a scratch copy,
+before the limiter was in. That rail is an experiment only and is not in any committed netlist.
+
+- A sampled hold was tried first. A sampler kicked by the switch clock of the terminal's high
+  phase copied that terminal onto a hold node, and the well took the higher of the hold and the
+  node two cells ahead. The sampler ends its window after the next transfer has pulled the
+  terminal down, so it holds the end of the transfer and not its peak. n2 stood 0.40 V above
+  cell 2's well at each phi2 edge and the w2 well cell's drain 0.90 V above its well. The hold node
+  itself sat above the well whenever the well followed the two-ahead node down, so its own p+
+  was forward biased. Start-up at tt gave 1.10 V. It was dropped.
+- With the two-ahead switch (xkd) gated by the hold or by mid, it conducts only once the two-ahead
+  node is a threshold above them. As that node rose from below, the well stayed behind it by up
+  to 0.96 V. Gating xkd from the switch's own drain left the same dead band wherever the two
+  nodes sit less than a threshold apart (cell 3 against w1, 0.77 V). xkd's gate is now a node
+  on the opposite phase (n2 for cells 2 and 3, w1 for the output cell), so it is fully on while
+  the two-ahead node rises. Cell 1 keeps its gate on n1 so that xkd stays off while n3 is still
+  below n1 during start-up.
+- The specification's direct tie with the limited rail gave n2 0.72 V above cell 3's well. At
+  high battery the node two cells ahead is low in the source's high phase whenever the clock
+  swing exceeds three stage gains. A 5 x 5 um MIM from each well to the source's clock (the lift)
+  raises the well by about 0.6 V in that phase. Cell 1's source is vbat and needs none.
+- The w2 well cell's switch gate lagged its drain's 1 ns rise with a 1 um bias transistor against
+  its 0.1 pF boost node. The switch conducted backwards and its well fell 0.7 V below the drain.
+  The well cells' bias transistors are 4 um and their wells are coupled to the drain again.
+- xkd of the output cell with its gate on n3 saw 5.52 V at tt (w2 high against n3 low). Its
+  gate is on w1, which keeps it under two well swings.
+- With the extracted pump the switch margins shrink at ff_hot, because the wells carry more
+  capacitance. n3 stands up to 0.37 V above cell 3's well when phi1 rises (listed).
+- Still open: the well cells' bias transistors park the switch gate one threshold above the
+  output, so that p+ sits up to 1.0 V above its well after each fall of the drain, and xkd's
+  source lags a rising two-ahead node by 0.4 to 0.9 V. Both are in ``signoff/pending``.
+
 Benches
 -------
 
@@ -71,6 +107,15 @@ Benches
   holding source with the wrong sign. It delivers 105 uA.
 - In ``benches/switch.sp`` a ``.meas`` on ``i(@m...[id])`` found no vector. Inside ``.control`` the
   device current is named without ``i()``.
+- With the pump drawn, every bench simulates its extraction, whose devices are renumbered, so the
+  device currents of the switch bench and of the model's switch run found nothing. A switch
+  current is now read as C dV/dt of the capacitor it charges, with C from a probe of four MIM
+  units at the same corner.
+- At ss_cold the first burst of a no-load regulation run came from n2 at 1.5 V, because the idle
+  state had been read at tt and shifted by vdd, and it gave 6.05 V of gate stress at 1.8 us. The
+  idle state is now a Dickson ladder of equal stage gains at each corner.
+- Two ``signoff sim`` runs of one bench in one tree at the same time refuse to start. Each needs
+  its own ``--out``.
 
 Comparator and divider
 ----------------------
