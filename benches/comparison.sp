@@ -36,6 +36,7 @@ let on_high_avg = 1
 let on_low_avg = 1
 let t_en = -1
 let t_wake = -1
+let out_awake = 0
 let t_fall = -1
 let t_rise = -1
 let ratio_top = -1
@@ -44,7 +45,8 @@ meas tran off_avg avg i(vbat) from=0.5u to=1u
 meas tran on_high_avg avg i(vbat) from=3u to=4u
 meas tran on_low_avg avg i(vbat) from=29u to=30u
 meas tran t_en when v(en)=$&half rise=1
-meas tran t_wake when v(out)=$&half rise=1
+meas tran t_wake when v(out)=$&half rise=last from=1u to=4u
+meas tran out_awake find v(out) at=3.9u
 meas tran t_fall when v(out)=$&half fall=1 from=4u
 meas tran t_rise when v(out)=$&half rise=1 from=30u
 meas tran ratio_top find v(top) at=0.9u
@@ -83,8 +85,9 @@ if on_high_avg < 0.5
     echo "supply_ua = $&supply_ua"
   end
 end
+* The last rise before the ramp counts, so a runt pulse at enable does not pass for a wake-up.
 let wake_ns = -1
-if t_wake > 0
+if t_wake > 0 and out_awake > half
   if t_en > 0
     let wake_ns = (t_wake - t_en)*1e9
   end
@@ -144,7 +147,7 @@ meas tran t_step_fall when v(out)=$&half fall=1 from=7u to=8u
 if above_end < half
   let wake_above_ns = 0
   if above_peak > half
-    meas tran t_settle when v(out)=$&half fall=1 from=1u to=2u
+    meas tran t_settle when v(out)=$&half fall=last from=1u to=2u
     let wake_above_ns = (t_settle - t_enable)*1e9
   end
   let wake_ns = $wake_below
