@@ -118,7 +118,9 @@ XMpull_up2 y pgate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.2
 XMdown_diode down down vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpull_down y down vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * y is held low, which reads as skip, until the start-up boost ends. Released at en, the mirrors
-* raised out for about 40 ns in 10 of 30 mismatch samples at tt while the stages settled.
+* raised out for about 40 ns in 10 of 30 mismatch samples at tt while the stages settled. Held, the
+* same samples still show a pulse of up to 5 ns at the release, which falls inside the clock
+* generator's two skipped cycles.
 XMhold_y y early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT
