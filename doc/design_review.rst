@@ -119,3 +119,95 @@ Second review
        skip for the first two cycles after enable. With en pulsed low every 10 us from the upper
        trip and no load, the output peaks at 6.21 V at ff_hot.
      - ``reenable`` bench at ff_hot
+
+Review of the second revision
+-----------------------------
+
+The revision of the plan that adds the clock swing limiter, new gate nodes and held wells was read
+by a reviewer with no part in it, without simulation, before any of it was built. Its cases are
+numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 12: holding the peak of the node two cells ahead adds a whole clock swing of body bias while
+       the switch conducts (cell 1's well near 7.3 V at ss_cold, 2.5 V, 50 uA).
+     - blocks the band at ss_cold
+     - The node two cells ahead drives the well both ways through xkd. Only the switch's own
+       terminals reach the well through the mid pair, and no node's peak is held.
+     - ``capability``, ``switch_on_resistance`` at ss_cold, ``well_ahead``
+   * - 13: the limiter changes nothing at 2.5 V, where the w1 cell's bias transistor (gate on n2)
+       and cell 1's pull-up (gate on a 0 V clock) already pass 5.5 V.
+     - device damage at every corner
+     - The w1 cell's bias gate is on vout. Cell 1's pull-up has its gate on bias1, which follows
+       phi1 outside the sw1 window and sits at vbat inside it.
+     - ``stress_gate``, ``stress_gate_startup``
+   * - 14: neither limiter stage of the plan met its budgets, and the edge charge was overstated.
+     - blocks the band at ss_cold
+     - A PMOS pass device driven fully on below the set level, with a rail capacitor for the
+       charge of a transfer.
+     - limiter rows, ``capability``, ``efficiency``
+   * - 15: a slow well release empties between skip bursts, so the first edge of a burst finds the
+       well relaxed.
+     - blocks ``well_forward``
+     - No well is held or released. The two-ahead node drives the well whenever its clock phase
+       is high, and the lift capacitor raises the well on the source's edge.
+     - ``well_forward`` at no load, judged over every burst
+   * - 16: a soft start or a slow limiter adds dead time after every enable.
+     - blocks ripple and the band
+     - No soft start. The ripple figure is taken over steady bursts from the second burst after
+       enable, and the droop before the first one is printed as ``enable_droop_mv``. The late first
+       request came from the half-impedance reference replica and from the bench's start, not from
+       the comparator. The replica now has the full tap impedance and the benches start from an
+       operating point with en low.
+     - ``ripple``, ``vout_low``, ``limiter_settle``, ``reenable``
+
+Review of the revised netlists
+------------------------------
+
+The revised pump, a first draft of the limiter and the clock generator with its output stages on
+the limited rail were read by a further reviewer with no part in them, before they were
+characterised. The reviewer worked hand cases and confirmed three of them with two short
+simulations of its own, using ideal stand-ins for the rail that are not in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - The limiter took about 7 us to settle from a discharged rail at tt, 3.0 V, because the pass
+       gate fell back into subthreshold as the rail rose and the error amplifier runs on a few nA.
+     - blocks ``limiter_settle``
+     - LIMITER_SETTLE_OUTCOME
+     - ``limiter_settle``, ``limiter_level``
+   * - The rail sags over a burst rather than over one transfer: 2.36, 2.18, 2.04 and 1.98 V over
+       four successive transfers at tt, 3.0 V.
+     - degrades ripple and band margin
+     - LIMITER_DROOP_OUTCOME
+     - ``limiter_droop``
+   * - The well cells' bias transistors, with their gates on the steady side, park the switch gate a
+       threshold above the well, so that p+ stands up to 1.0 V above its well after each fall of
+       the drain.
+     - blocks ``well_pdiff``
+     - Open. The gate node needs a well of its own at the higher of the gate and the drain, or a
+       bias gate a threshold below the output in the off phase.
+     - ``well_pdiff``, listed in ``signoff/pending``
+   * - xkd does not follow a rising two-ahead node within 0.3 V (0.80 V for cell 1, 0.37 to 0.41 V
+       for cells 3 and 4 at ff_hot), and cell 2's lift pulls its well 0.47 V under vout when phi2
+       falls.
+     - blocks ``well_pdiff``
+     - Open. xkd is 16 um and the lift is a 5 x 5 um unit. The switch terminals themselves stay
+       within the well row at the sign-off corners of the schematic pump.
+     - ``well_pdiff``, ``well_forward``, listed in ``signoff/pending``
+   * - The output cell's xkd, gated by n3, sees 2Vw plus a clock swing (5.37 V at ff, 85 C).
+     - degrades stress margin
+     - Fixed. Its gate is on w1, so it sees at most two well swings.
+     - ``stress_gate``
