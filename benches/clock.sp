@@ -16,7 +16,13 @@ vcmp cmps 0 pulse({chi*vdd} 0 {ctd} 3n 3n {cpw} {cper})
 rcmp cmps cmp 10k
 cwcmp cmp 0 20f
 
-xdut vbat vss clk en reg_en cmp phi1 phi2 phi1s phi2s sw1 clockgen
+* Clock rail at the limiter's level, less its dropout at low battery. The pump capacitors
+* below sit on vss, so each main-clock edge takes far more charge than the pump draws, and
+* the rail comes from a source rather than from the limiter.
+vrail rail 0 {min(vdd - 0.02, 2.55)}
+rrail rail vclk 1
+
+xdut vbat vclk vss clk en reg_en cmp phi1 phi2 phi1s phi2s sw1 clockgen
 
 * PUMP CAPACITORS, BOTTOM PLATE ON THE CLOCK
 xlp1a vss phi1 sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
@@ -44,7 +50,7 @@ cww sw1 vss 0.3p
 
 .control
 set num_threads=1
-save vbat clk cmp en phi1 phi2 phi1s phi2s sw1 i(vbat)
+save vbat vclk clk cmp en phi1 phi2 phi1s phi2s sw1 i(vbat)
 
 * Run 1 sweeps the comparator edge over the period in 10 ns steps (cmp period 4.1 clock
 * periods), run 2 is free-running at 45 % duty with an enable drop, run 3 is 55 % duty and
@@ -114,6 +120,10 @@ while run le 3
   let v10 = 0.1*vb
   let v50 = 0.5*vb
   let v90 = 0.9*vb
+  let vr = v(vclk)[0]
+  let m10 = 0.1*vr
+  let m50 = 0.5*vr
+  let m90 = 0.9*vr
   let np = length(time)
   let inwin = time[1,np-1] lt wb
   let runts = 0
@@ -124,7 +134,8 @@ while run le 3
   let pmin = 1
 
   * MAIN CLOCKS
-  * A pulse starts at one of two delays after its clock edge (the later one waits for the
+  * Main-clock levels are fractions of the clock rail. A pulse starts at one of two delays
+  * after its clock edge (the later one waits for the
   * other phase to fall) and ends at one delay after the opposite edge, each within 2 ns.
   foreach mi 1 2
     set mn = phi1
@@ -135,9 +146,9 @@ while run le 3
       set cstart = fall
       set cend = rise
     end
-    let hi10 = v($mn) gt v10
-    let hi50 = v($mn) gt v50
-    let hi90 = v($mn) gt v90
+    let hi10 = v($mn) gt m10
+    let hi50 = v($mn) gt m50
+    let hi90 = v($mn) gt m90
     let n10 = mean(hi10[1,np-1]*(1-hi10[0,np-2])*inwin)*(np-1)
     let n50 = mean(hi50[1,np-1]*(1-hi50[0,np-2])*inwin)*(np-1)
     let n90 = mean(hi90[1,np-1]*(1-hi90[0,np-2])*inwin)*(np-1)
@@ -157,12 +168,12 @@ while run le 3
     let de = vector(nv)
     let k = 1
     while k le n50
-      meas tran mr10 when v($mn)=v10 rise=$&k > /dev/null
-      meas tran mr50 when v($mn)=v50 rise=$&k > /dev/null
-      meas tran mr90 when v($mn)=v90 rise=$&k > /dev/null
-      meas tran mf90 when v($mn)=v90 fall=$&k > /dev/null
-      meas tran mf50 when v($mn)=v50 fall=$&k > /dev/null
-      meas tran mf10 when v($mn)=v10 fall=$&k > /dev/null
+      meas tran mr10 when v($mn)=m10 rise=$&k > /dev/null
+      meas tran mr50 when v($mn)=m50 rise=$&k > /dev/null
+      meas tran mr90 when v($mn)=m90 rise=$&k > /dev/null
+      meas tran mf90 when v($mn)=m90 fall=$&k > /dev/null
+      meas tran mf50 when v($mn)=m50 fall=$&k > /dev/null
+      meas tran mf10 when v($mn)=m10 fall=$&k > /dev/null
       let ta = mr50 - 100n
       meas tran cs when v(clk)=v50 $cstart=LAST from=ta to=mr50 > /dev/null
       let ta = mf50 - 100n
@@ -303,10 +314,10 @@ while run le 3
   end
   let inpark = (time ge pa)*(time le pb)
   let parkerr = 0
-  if vecmax(v(phi1)*inpark) gt v10
+  if vecmax(v(phi1)*inpark) gt m10
     let parkerr = parkerr + 1
   end
-  if vecmax(v(phi2)*inpark) gt v10
+  if vecmax(v(phi2)*inpark) gt m10
     let parkerr = parkerr + 1
   end
   if vecmax(v(sw1)*inpark) gt v10

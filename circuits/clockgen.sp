@@ -1,6 +1,6 @@
 * sonrise clock generator
 
-.subckt clockgen vbat vss clk en reg_en cmp phi1 phi2 phi1s phi2s sw1
+.subckt clockgen vbat vclk vss clk en reg_en cmp phi1 phi2 phi1s phi2s sw1
 
 * INPUT STAGE
 * Schmitt trigger, clkb is the inverted clock and ck follows one inverter later. Every
@@ -125,10 +125,10 @@ xu1p1 u1 x1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=
 xu1p2 u1 phi1s vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd1p d1 u1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 xd1n d1 u1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xo1p phi1 d1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+xo1p phi1 d1 vclk vclk sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 xo1n phi1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=128 l=0.5 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 * sense
-xe1p n1 phi1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xe1p n1 u1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xe1n n1 phi1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xe1c n1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * switch clock
@@ -157,10 +157,10 @@ xu2p1 u2 x2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=
 xu2p2 u2 phi2s vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd2p d2 u2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xd2n d2 u2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xo2p phi2 d2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=10 ad=26.1 as=31.32 pd=182.9 ps=219.48
+xo2p phi2 d2 vclk vclk sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=10 ad=26.1 as=31.32 pd=182.9 ps=219.48
 xo2n phi2 d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
 * sense
-xe2p n2 phi2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xe2p n2 u2 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xe2n n2 phi2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xe2c n2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * switch clocks
