@@ -102,7 +102,8 @@ def switch_deck(corner):
 * SOURCES
 {FREE_RUNNING_SOURCES}
 * BLOCKS, AS IN THE TOP LEVEL
-xclock vbat 0 clk en reg_en cmp phi1 phi2 phi1s phi2s sw1 clockgen
+xlimiter vbat 0 en vref vclk limiter
+xclock vbat vclk 0 clk en reg_en cmp phi1 phi2 phi1s phi2s sw1 clockgen
 xpump vbat 0 phi1 phi2 phi1s phi2s sw1 vout pump
 vdivider vout top 0
 xdivider top div 0 divider
