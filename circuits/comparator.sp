@@ -24,6 +24,7 @@ XMbias_sw rb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 * ss_cold in time pulled pb 1.7 V down at ff_hot and lifted the input tail to 2.5 V.
 XRdelay en delay vss sky130_fd_pr__res_xhigh_po_0p35 l=49 $ 360 kOhm into 200 fF
 XCdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMdelay_reset delay enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ re-arms the boost and the hold within ns of any en fall
 XMdelay_p early delay vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdelay_n early delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRboost pb boost vss sky130_fd_pr__res_xhigh_po_0p35 l=96 $ 700 kOhm
@@ -32,7 +33,7 @@ XMboost_early boost_en early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0
 
 * REFERENCE REPLICA
 * vref reaches its input device through a copy of the divider tap's source impedance, 270 kOhm
-* and 2 pF, so the tail's kick at enable is common mode and both inputs recover together.
+* and seven MIM units, so the tail's kick at enable is common mode and both inputs recover together.
 XRrep1 vref vrep1 vss sky130_fd_pr__res_xhigh_po_1p41 l=91.4
 XRrep2 vrep1 vrep vss sky130_fd_pr__res_xhigh_po_1p41 l=91.4
 XCrep1 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -42,9 +43,6 @@ XCrep4 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCrep5 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCrep6 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCrep7 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCrep8 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCrep9 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCrep10 vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * INPUT STAGE
 * op1, op2 and op3 rise when div falls below vref. Every stage up to the decision stage has

@@ -20,7 +20,8 @@ XR12 tap b2 vss sky130_fd_pr__res_xhigh_po_1p41 l=203
 XR13 b2 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=203
 
 * FEED-FORWARD CAPACITORS
-* Equal 10 um units, one above the tap and nine below, so the capacitive ratio tracks the resistive one.
+* Equal 10 um units, one above the tap and six below. The comparator's input pair adds about
+* 0.5 pF at the tap, so six units rather than nine give the 1:10 capacitive ratio of the string.
 XC1 top tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC2 tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC3 tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -28,8 +29,5 @@ XC4 tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC5 tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC6 tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC7 tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC8 tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC9 tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC10 tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends divider
