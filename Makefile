@@ -2,7 +2,7 @@ CONFIG := signoff/sonrise.toml
 CORNER := tt
 BENCHES := startup regulation capability switch reenable clock comparison ratio model agreement
 
-.PHONY: check test layout picture signoff lock sim $(BENCHES)
+.PHONY: check test layout picture signoff lock sim crossings $(BENCHES)
 
 check: layout test signoff
 
@@ -32,6 +32,18 @@ lock:
 # layout/pump.png is generated from the drawn pump by layout/picture.py
 picture: layout
 	klayout -zz -r layout/picture.py
+
+# Each block's shortest bench at every crossing corner, four runs at a time. Not part of CI;
+# doc/crossings.rst records the results.
+CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_passives_high ff_passives_low
+CROSSING_BENCHES := clock switch limiter comparison ratio
+
+crossings: layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	@grep -h "^row" build/crossings/*.log
 
 sim: startup
 

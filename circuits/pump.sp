@@ -18,7 +18,7 @@ xlift well lift sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; about 0.3 of the well's c
 * PUMP CELL
 * Switch a to b, bias transistor parks the gate at b while bg is low, boost capacitor on the
 * switch clock. The pump capacitor's top plate is on b, its bottom plate on the main clock.
-.subckt pump_cell a b c phi phis gk lift bg gate mid well vss
+.subckt pump_cell a b c phi phis gk lift bg gate mid well vbat vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=3.2 as=4.8 pd=21.6 ps=32.4   ; Ron under 750 Ohm at ss_cold
 xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; parks the gate within a few ns
 xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF, about 5x the switch gate
@@ -27,6 +27,7 @@ xc2 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc4 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xkeep a b c gk lift mid well pump_keeper
+xclamp b vbat vbat vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; holds b above vbat less a threshold during start-up
 .ends pump_cell
 
 * FIRST CELL
@@ -47,6 +48,7 @@ xc2 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc4 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xkeep a b c b vss mid well pump_keeper
+xclamp b a a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pump_first
 
 * OUTPUT CELL
@@ -76,8 +78,8 @@ xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=16 l=16     ; 0.5 pF, swing about 2.5 V o
 
 .subckt pump vbat vss phi1 phi2 phi1s phi2s sw1 vout
 xcell1 vbat n1 n3 phi1 sw1 phi2s bias1 gate1 mid1 well1 vss pump_first
-xcell2 n1 n2 vout phi2 phi1s n2 phi2 n1 gate2 mid2 well2 vss pump_cell
-xcell3 n2 n3 w1 phi1 phi2s n2 phi2 n2 gate3 mid3 well3 vss pump_cell
+xcell2 n1 n2 vout phi2 phi1s n2 phi2 n1 gate2 mid2 well2 vbat vss pump_cell
+xcell3 n2 n3 w1 phi1 phi2s n2 phi2 n2 gate3 mid3 well3 vbat vss pump_cell
 xcell4 n3 vout w2 phi1s w1 phi1 n3 gate4 mid4 well4 vss pump_output
 xwell1 vout w1 phi1 phi2s gatew1 wellw1 vss pump_well
 xwell2 w1 w2 phi2 phi1s gatew2 wellw2 vss pump_well

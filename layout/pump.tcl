@@ -23,6 +23,7 @@ set cell_types {
         substrate {
             xmn {2 1 {gate sw vss}}
             xbn {1 1 {bias swb phi}}
+            xclamp {2 1 {b a a}}
         }
         caps {
             {35 36 4 b phi}
@@ -30,7 +31,7 @@ set cell_types {
         }
     }
     pump_cell {
-        ports {a b c phi phis gk lift bg gate mid well vss}
+        ports {a b c phi phis gk lift bg gate mid well vbat vss}
         wells {
             well {
                 xms {10 4 {b gate a}}
@@ -41,7 +42,9 @@ set cell_types {
                 xkd {8 2 {well gk c}}
             }
         }
-        substrate {}
+        substrate {
+            xclamp {2 1 {b vbat vbat}}
+        }
         caps {
             {35 36 4 b phi}
             {16 16 1 gate phis}
@@ -90,8 +93,8 @@ set cell_types {
 
 set chain {
     xcell1 pump_first  {vbat n1 n3 phi1 sw1 phi2s bias1 gate1 mid1 well1 vss}
-    xcell2 pump_cell   {n1 n2 vout phi2 phi1s n2 phi2 n1 gate2 mid2 well2 vss}
-    xcell3 pump_cell   {n2 n3 w1 phi1 phi2s n2 phi2 n2 gate3 mid3 well3 vss}
+    xcell2 pump_cell   {n1 n2 vout phi2 phi1s n2 phi2 n1 gate2 mid2 well2 vbat vss}
+    xcell3 pump_cell   {n2 n3 w1 phi1 phi2s n2 phi2 n2 gate3 mid3 well3 vbat vss}
     xcell4 pump_output {n3 vout w2 phi1s w1 phi1 n3 gate4 mid4 well4 vss}
     xwell1 pump_well   {vout w1 phi1 phi2s gatew1 wellw1 vss}
     xwell2 pump_well   {w1 w2 phi2 phi1s gatew2 wellw2 vss}

@@ -21,6 +21,11 @@ DEVICES = (
     ("mbw1", "p", "gatew1", "vout", "w1", "wellw1"),
     ("mbw2", "p", "gatew2", "w1", "w2", "wellw2"),
 
+    # START-UP CLAMPS
+    ("cl1", "n", "n1", "vbat", "vbat", "0"),
+    ("cl2", "n", "n2", "vbat", "vbat", "0"),
+    ("cl3", "n", "n3", "vbat", "vbat", "0"),
+
     # WELL KEEPERS
     ("ka1", "p", "mid1", "n1", "vbat", "well1"),
     ("kb1", "p", "mid1", "vbat", "n1", "well1"),
