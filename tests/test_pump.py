@@ -28,7 +28,7 @@ def test_regulation_quiet_stress(tmp_path, run):
     assert figures["well_forward_max"] == pytest.approx(0.0, abs=1e-9)
     assert figures["stress_vgs_max"] == pytest.approx(3.4)
     assert figures["stress_vds_max"] == pytest.approx(3.4)
-    assert figures["stress_junction_max"] == pytest.approx(3.5)  # well1 over vbat
+    assert figures["stress_junction_max"] == pytest.approx(6.3)  # clamp on n3 over the substrate
     assert figures["w2_peak"] == pytest.approx(6.4)
     assert "worst stress_vgs_max: msw2" in out
 
