@@ -27,11 +27,11 @@ rhold vout hold 1
 
 * LIMITER ALONE WITH A PARKED CLOCK GENERATOR
 * The limiter has its own battery source so that its supply current can be read. Its rail
-* starts charged, as an earlier enable leaves it, and en is low from 3.0 to 3.5 us. A second
+* starts charged, as an earlier enable leaves it, and en is low from 3.0 to 4.0 us. A second
 * copy starts from a discharged rail, as at the first enable after power-up.
 vsolo solo_battery 0 {vdd*(1-loop)}
 rsolo solo_battery solo_vbat 0.5
-vsolo_enable solo_enable 0 pwl(0 0 200n 0 201n {vdd*(1-loop)} 3u {vdd*(1-loop)} 3.001u 0 3.5u 0 3.501u {vdd*(1-loop)})
+vsolo_enable solo_enable 0 pwl(0 0 200n 0 201n {vdd*(1-loop)} 3u {vdd*(1-loop)} 3.001u 0 4u 0 4.001u {vdd*(1-loop)})
 rsolo_enable solo_enable solo_en 1k
 vsolo_reference solo_reference 0 0.6
 rsolo_reference solo_reference solo_vref 10k
@@ -45,21 +45,23 @@ xfirst_clock vbat first_vclk 0 0 first_en 0 0 first_phi1 first_phi2 first_phi1s 
 
 * LOOP BROKEN AT THE AMPLIFIER INPUT
 * The divider tap reaches the input pair through 1 MH, and the test signal arrives through 1 F.
-* Both shrink to nothing in the transient, where they would only slow the solver.
-vloop loop_battery 0 {vdd*loop}
+* Both shrink to nothing in the transient, where they would only slow the solver. This copy is
+* powered in both modes, because an unpowered copy stalls the transient at its first step.
+vloop loop_battery 0 {vdd}
 rloop loop_battery loop_vbat 0.5
-vloop_enable loop_en 0 {vdd*loop}
+vloop_enable loop_en 0 {vdd}
 vloop_reference loop_reference 0 0.6
 rloop_reference loop_reference loop_vref 10k
 xloop loop_vbat 0 loop_en loop_vref loop_fb loop_tap loop_vclk limiter_core
 lbreak loop_tap loop_fb {1e-9 + 1e6*loop}
 cbreak loop_fb loop_inject {1e-15 + loop}
 vinject loop_inject 0 dc 0 ac 1
-vloop_clock loop_clock_battery 0 {vdd*loop}
+vloop_clock loop_clock_battery 0 {vdd}
 xloop_clock loop_clock_battery loop_vclk 0 0 loop_en 0 0 loop_phi1 loop_phi2 loop_phi1s loop_phi2s loop_sw1 clockgen
 iload loop_vclk 0 {iload*loop}
 .nodeset v(loop_vclk)=2.55 v(loop_tap)=0.6 v(loop_fb)=0.6 v(xloop.gate)={vdd-0.75} v(xloop.pbias)={vdd-1.1}
-.nodeset v(xloop.tail)=1.5 v(xloop.dfb)=0.6 v(xloop.dref)=0.6 v(xloop.mirror)={vdd-0.8} v(xloop.sense)={vdd-0.05}
+.nodeset v(xloop.tail)=1.5 v(xloop.dfb)=0.6 v(xloop.dref)=0.6 v(xloop.mirror)={vdd-0.8} v(xloop.sense_supply)={vdd-0.02}
+.nodeset v(xloop.low)=0.7 v(xloop.low_diode)=0.6 v(xloop.supply)={vdd} v(xloop.hold1)={vdd} v(xloop.hold2)={vdd} v(xloop.hold3)={vdd}
 .nodeset v(xloop.rd1)={2.55*(17-1)/17} v(xloop.rd2)={2.55*(17-2)/17} v(xloop.rd3)={2.55*(17-3)/17} v(xloop.rd4)={2.55*(17-4)/17} v(xloop.rd5)={2.55*(17-5)/17} v(xloop.rd6)={2.55*(17-6)/17} v(xloop.rd7)={2.55*(17-7)/17} v(xloop.rd8)={2.55*(17-8)/17} v(xloop.rd9)={2.55*(17-9)/17} v(xloop.rd10)={2.55*(17-10)/17} v(xloop.rd11)={2.55*(17-11)/17} v(xloop.rd12)={2.55*(17-12)/17} v(xloop.rd14)={2.55*(17-14)/17} v(xloop.rd15)={2.55*(17-15)/17} v(xloop.rd16)={2.55*(17-16)/17}
 
 .save v(vbat) v(xdut.vclk) v(xdut.phi1) v(xdut.phi2) v(solo_vclk) v(solo_en) v(first_vclk) i(vsolo)
@@ -118,15 +120,15 @@ else
   echo "droop_v = $&droop"
 
   * SETTLING FROM EN RISING
-  * After 0.5 us with en low, to within 2 % of the level at the end of the run. A rail that
+  * After 1 us with en low, to within 2 % of the level at the end of the run. A rail that
   * never leaves the band has settled at once.
   meas tran final find v(solo_vclk) at=5.99u
   let error = abs(v(solo_vclk) - final) - 0.02*final
-  let window = (time gt 3.501u)*(time lt 5.99u)
+  let window = (time gt 4.001u)*(time lt 5.99u)
   let settle_ns = 0
   if vecmax(error*window - 10*(1 - window)) gt 0
-    meas tran settled when error=0 cross=LAST from=3.501u to=5.99u
-    let settle_ns = (settled - 3.501u)*1e9
+    meas tran settled when error=0 cross=LAST from=4.001u to=5.99u
+    let settle_ns = (settled - 4.001u)*1e9
   end
   echo "settle_ns = $&settle_ns"
   meas tran idle_level avg v(solo_vclk) from=5u to=5.99u
@@ -143,8 +145,9 @@ else
   echo "settle_first_ns = $&settle_first_ns"
 
   * SUPPLY WITH EN LOW
-  meas tran off_current avg i(vsolo) from=3.3u to=3.5u
-  let off_current_ua = -off_current*1e6
+  * Settling nodes return a few nA to the battery after en falls, so the magnitude is printed.
+  meas tran off_current avg i(vsolo) from=3.8u to=4u
+  let off_current_ua = abs(off_current)*1e6
   echo "off_current_ua = $&off_current_ua"
 end
 .endc

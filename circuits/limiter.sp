@@ -17,8 +17,8 @@ xbias_off pbias en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218
 * TAIL
 xtail_a tail_mid pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; two long devices make a tail of a few nA, which keeps the idle loop slow enough to be stable
 xtail_b tail pbias tail_mid vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsense sense gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; 1/950 of the pass device, so the tail follows the load while pumping
-xsense_limit tail pbias sense vbat sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; caps the tail near 4 uA in dropout and at start-up
+xlimit sense_supply pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; about 2 uA, the most that the sense can add to the tail
+xsense tail gate sense_supply vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 1/950 of the pass device, so the tail follows the load while pumping
 
 * INPUT PAIR
 xin_fb dfb fb tail vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 40 um2 each for offset
@@ -33,12 +33,32 @@ xsink gate dfb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4
 xmirror_n mirror dref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror_p mirror mirror vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource gate mirror vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgate_off gate en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RAIL-LOW PULL-DOWN
+* While vclk is under about two thresholds (1.0 to 1.9 V over the corners), the gate is pulled
+* down through 200 kOhm. This starts a discharged rail and recovers one that the clocks have
+* pulled down while the pass device was off. It lets go well below Vlim, so its delay cannot
+* carry vclk past the limit.
+xlow_sense low vclk low_diode vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_diode low_diode low_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_load low pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; about 80 nA
+xlow_off low enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull gate low pull vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, so its leakage at 85 C stays well under the amplifier current
+xpull_diode pull pull pull_low vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches the detector's diode, so the pull-down is off with low at one diode drop
+xpull_r pull_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=27.6   ; 200 kOhm, about 10 uA
 
 * PASS DEVICE AND COMPENSATION
 * The gate is a high-impedance node, so it can reach vss in dropout with no standing current.
-xpass vclk gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=63.8 pd=423.2 ps=465.52   ; under 50 mV of dropout at 2.5 V and ss_cold with its gate at vss
-xmiller gate vclk sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3   ; 1 pF, larger than the pass gate, so the poles split
+* While en is low the switch carries the current and the gate keeps its charge, so the loop
+* resumes at once after a short disable. A weak pull-up brings the gate to vbat over a long
+* disable, so that an enable after power-up starts with the pass device off.
+xswitch supply enb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1055.8 ps=1102.2   ; in series with the pass device, wide enough for the dropout
+xpass vclk gate supply vbat sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=845.8 ps=892.2   ; under 50 mV of dropout with the switch at 2.5 V and ss_cold
+xhold1 gate en hold1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; about 0.2 uA, so a short disable keeps the gate
+xhold2 hold1 en hold2 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold3 hold2 en hold3 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold4 hold3 en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiller gate vclk sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   ; 2 pF, comparable with the pass gate, so the poles split
 
 * FEEDBACK DIVIDER
 xrd1 vclk rd1 vss sky130_fd_pr__res_xhigh_po_1p41 l=63.6   ; 17 equal units tapped at 4 give 0.6 V x 17/4 = 2.55 V, 1.6 uA
