@@ -36,6 +36,7 @@ def agreement_deck(corner, vstart):
     ic = {
         "vout": vstart,
         "xdut.div": 0.1 * vstart,
+        "xdut.vclk": min(vbat, 2.55),
         "xdut.xpump.n1": vbat,
         "xdut.xpump.n2": vbat + stage,
         "xdut.xpump.n3": vbat + 2 * stage,

@@ -115,7 +115,7 @@ rhold vout hold 1
 vcap plate 0 pwl(0 0 1u 0 3u {CAP_SLOPE * 2e-6:g})
 {chr(10).join(f"xcap{k} plate 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=36" for k in range(1, CAP_UNITS + 1))}
 
-.ic v(vout)={HOLD} v(top)={HOLD} v(xpump.n1)={{vdd}} v(xpump.n2)={{vdd+1.0}} v(xpump.n3)={{vdd+2.0}} v(xpump.w1)=7.5 v(xpump.w2)=9
+.ic v(vout)={HOLD} v(top)={HOLD} v(vclk)={{min(vdd,2.55)}} v(xpump.n1)={{vdd}} v(xpump.n2)={{vdd+1.0}} v(xpump.n3)={{vdd+2.0}} v(xpump.w1)=7.5 v(xpump.w2)=9
 
 .save v(vbat) v(clk) v(phi1s) v(phi2s) v(sw1) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(vout)
 .save i(vdivider) i(vhold) i(vcap)
