@@ -28,7 +28,8 @@ def agreement_deck(corner, vstart):
     """Whole circuit at 30 uA, regulation off, started from the model's output voltage.
 
     The chain nodes start at their low levels for an even share of vout - vbat per cell,
-    the wells at the highest node they see, so only the output pole is left to settle.
+    the wells at the highest node they see, and the limiter's pass gate at vss, where it sits
+    in dropout at 2.5 V, so only the output pole is left to settle.
     """
     vbat = corner.vdd
     stage = (vstart - vbat) / 3
@@ -37,6 +38,7 @@ def agreement_deck(corner, vstart):
         "vout": vstart,
         "xdut.div": 0.1 * vstart,
         "xdut.vclk": min(vbat, 2.55),
+        "xdut.xlimiter.xcore.gate": 0.0,
         "xdut.xpump.n1": vbat,
         "xdut.xpump.n2": vbat + stage,
         "xdut.xpump.n3": vbat + 2 * stage,
