@@ -30,6 +30,6 @@ def draw(traces, title, name, band=False, until=None):
 
 
 draw([(corner, f"startup/{corner}/startup.raw") for corner in ("ss_cold", "tt", "ff_hot")],
-     "Start-up at 120 kOhm and 1 nF, schematic", "startup.png", band=True)
+     "Start-up at 120 kOhm and 1 nF, extracted pump", "startup.png", band=True)
 draw([("no load", "regulation/tt_rload_1e12/regulation.raw"), ("50 uA", "regulation/tt_rload_120k/regulation.raw")],
-     "Skip-mode regulation at tt, schematic", "regulation.png", until=40e-6)
+     "Skip-mode regulation at tt, extracted pump", "regulation.png", until=40e-6)
