@@ -186,12 +186,16 @@ simulations of its own, using ideal stand-ins for the rail that are not in the d
    * - The limiter took about 7 us to settle from a discharged rail at tt, 3.0 V, because the pass
        gate fell back into subthreshold as the rail rose and the error amplifier runs on a few nA.
      - blocks ``limiter_settle``
-     - LIMITER_SETTLE_OUTCOME
+     - Partly fixed. A series switch now disconnects the pass device while en is low, so its gate
+       keeps its charge and a re-enable resumes at once, and a pull-down starts the gate while
+       the rail is under two thresholds. From a fully discharged rail the limiter still takes
+       about 5.8 us at tt (limiter bench, ``settle_first_ns``), listed as ``limiter_cold_start``.
      - ``limiter_settle``, ``limiter_level``
    * - The rail sags over a burst rather than over one transfer: 2.36, 2.18, 2.04 and 1.98 V over
        four successive transfers at tt, 3.0 V.
      - degrades ripple and band margin
-     - LIMITER_DROOP_OUTCOME
+     - The rail capacitor is 150 pF, and the droop row of the limiter bench applies a train of
+       transfers. Whole-circuit ripple at 50 uA is 52 to 97 mV over the three corners.
      - ``limiter_droop``
    * - The well cells' bias transistors, with their gates on the steady side, park the switch gate a
        threshold above the well, so that p+ stands up to 1.0 V above its well after each fall of
@@ -211,3 +215,35 @@ simulations of its own, using ideal stand-ins for the rail that are not in the d
      - degrades stress margin
      - Fixed. Its gate is on w1, so it sees at most two well swings.
      - ``stress_gate``
+
+Review of the revised comparator
+--------------------------------
+
+The comparator was rebuilt with a cascoded input pair into poly loads, two small gain stages and a
+decision stage, so that no node before the last one rails. A reviewer with no part in it read the
+netlists after the first cut was built and simulated it at ``ss_hot_low`` three times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - An en-low pulse shorter than about 70 ns re-armed neither the start-up boost nor the hold
+       on the decision, so the old decision reached the flip-flop for two samples after enable.
+     - degrades ``vout_high`` and ripple margin
+     - Fixed. An nfet on enb empties the boost's timing capacitor on every fall of en.
+     - ``comparison``, ``reenable``
+   * - The divider's 1:9 feed-forward ignored the comparator's 0.5 pF of input capacitance, so 22 %
+       of a step reached the tap with a 0.7 us lag.
+     - degrades ripple and ``vout_low`` at ss_cold
+     - Fixed. The tap has six lower units instead of nine, and the reference replica seven units
+       to match the tap's total.
+     - ``ratio``, ``comparator_delay_rise``, ``comparator_delay_fall``
+   * - ngspice drops the temperature coefficient of res_xhigh_po, so the comparator's bias and
+       the divider current are simulated at their 27 C values.
+     - degrades margin, ``divider_current`` at ff, -40 C
+     - Open. Listed as ``resistor_temperature``.
+     - ``signoff/pending``

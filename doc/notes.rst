@@ -148,6 +148,30 @@ Comparator and divider
 - The comparator and divider netlists were first typed out by short scripts and then edited by hand.
   The scripts are not kept, because the edited files no longer match them.
 
+- The comparator was rebuilt for speed and offset (comparison bench, schematic). In the first
+  cut an internal node railed inside the hysteresis band and then slewed back on the tens of nA
+  that 3 mV of overdrive gives. A cascoded 250/2 um pair into poly loads, two small gain stages
+  and a decision stage keep every node but the last one within its tail current times its load.
+  The delay is now 38 to 48 ns, the wake-up 41 to 90 ns and the offset sigma 1.06 and 1.09 mV
+  (30 samples at tt).
+- The comparison bench read the divider ratio while the enable kick was still on the tap, so
+  the step past the upper trip gave about 1.7 mV of overdrive instead of 3 mV. The ratio is read
+  before enable.
+- The divider's spread came from its two lower units. 300 kOhm units with a lower leg of four
+  units in series-parallel give 0.165 % sigma over 30 samples.
+- The late first request after enable came from the bench, which started every comparator node
+  at 0 V under uic, and from the half-impedance reference replica. The replica has the tap's
+  whole impedance and the regulation benches start from an operating point with en low. The
+  first burst now follows en by about 200 ns at ss_cold and 50 uA.
+- In the whole circuit the limiter's first version took up to 111 us to bring a discharged rail
+  up, so the pump did not run at all in a 150 us no-load run at ff_hot. The rail now keeps its
+  charge through a disable, and benches that start between bursts hold it at its level. With the
+  rail discharged the output fell 480 mV at ss_cold and 50 uA before the first burst.
+- At ff_hot start-up n2 fell to -0.96 V when phi2 fell, because the output still near 0 V had
+  drained the chain, and n1 against n2 gave 5.54 V of gate stress on ka2 and the switch. An nfet
+  clamp from vbat on n1, n2 and n3 holds them above vbat less a threshold, and the stress came to
+  5.08 V.
+
 Clock generator
 ---------------
 
