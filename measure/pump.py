@@ -34,36 +34,30 @@ def node(vectors, name):
 
 # WELL BIAS
 
-def well_forward(vectors, start, stop, devices=DEVICES, switches=SWITCHES):
-    """Largest switch source or drain above its well: value, device, terminal, time."""
+def forward(vectors, start, stop, devices, what):
+    """Largest source or drain above the body over the given devices: value, device, terminal, time."""
     worst = None
     for name, _, drain, _, source, body in devices:
-        if name not in switches:
-            continue
         for terminal in (source, drain):
             difference = node(vectors, terminal) - node(vectors, body)
             value, when = waveform.peak(vectors["time"], difference, start, stop)
             if worst is None or value > worst[0]:
                 worst = (value, name, terminal, when)
     if worst is None:
-        raise MeasureError("no switch in the device table")
+        raise MeasureError(f"no {what} in the device table")
     return worst
+
+
+def well_forward(vectors, start, stop, devices=DEVICES, switches=SWITCHES):
+    """Largest switch source or drain above its well."""
+    chosen = [device for device in devices if device[0] in switches]
+    return forward(vectors, start, stop, chosen, "switch")
 
 
 def pdiff_forward(vectors, start, stop, devices=DEVICES, wells=WELLS):
-    """Largest p+ source or drain above its n-well, any p device in the chain's wells: value, device, terminal, time."""
-    worst = None
-    for name, kind, drain, _, source, body in devices:
-        if kind != "p" or body not in wells:
-            continue
-        for terminal in (source, drain):
-            difference = node(vectors, terminal) - node(vectors, body)
-            value, when = waveform.peak(vectors["time"], difference, start, stop)
-            if worst is None or value > worst[0]:
-                worst = (value, name, terminal, when)
-    if worst is None:
-        raise MeasureError("no p device in the chain's wells")
-    return worst
+    """Largest p+ source or drain above its n-well, any p device in the chain's wells."""
+    chosen = [device for device in devices if device[1] == "p" and device[5] in wells]
+    return forward(vectors, start, stop, chosen, "p device in the chain's wells")
 
 
 # DEVICE STRESS
