@@ -91,7 +91,7 @@ if mode > 0.5
   echo "unity_gain_khz = $&unity_khz"
   echo "loop_gain_db = $&dc_gain"
 else
-  tran 1n 6u uic
+  tran 1n 6u
 
   * LEVEL AND DROPOUT WHILE PUMPING, LAST 2 US
   meas tran rail_mean avg v(xdut.vclk) from=4u to=6u
