@@ -30,7 +30,25 @@ simulated from its extraction in every bench.
 
 ## Results
 
-RESULTS_TEXT
+The figures come from one `signoff run signoff/sonrise.toml` of this version (commit 84f81d6,
+run by `.ci/run` on a fresh clone), and the table is that run's `spec/table.md`. In every bench
+the pump chain is simulated from its extraction (Magic, capacitance only), and the limiter, clock
+generator, comparator and divider from their schematics with junction areas. signoff labels every
+row "on the schematic", because the top level is not drawn. Two benches changed after that run and
+were rerun alone with `signoff sim` at the three corners: the agreement run now starts with the
+limiter's pass gate where it sits in dropout, and then reads 0.9, 0.1 and 2.3 % for
+`model_agreement` (ss_cold, tt, ff_hot); the limiter bench now starts from an operating point,
+and its ff_hot run at 2.5 V, which failed to start in the table, reads a 54 mV dropout.
+
+The whole circuit starts up and regulates at every corner. The output stays within 5.92 to
+6.04 V at 0 and 50 uA, and within 5.94 to 6.05 V over ten mismatch samples. Steady ripple is 37
+to 97 mV. The supply current with no load is 22 uA at tt, and the efficiency at 2.5 V and 50 uA is
+39 to 41 %. No 5 V device sees more than 5.26 V gate to channel, regulating or in start-up. The
+comparator decides in 38 to 43 ns with offset sigmas of 0.8 mV. The open items are the wells
+(0.44 V forward at ff_hot, 1.05 to 1.19 V during start-up, and about 1.0 V at other p+ diffusions
+in the wells), the switch on-resistance at ss_cold, the limiter's level spread under mismatch,
+its dropout at ff_hot and its start from a discharged rail. Each is listed with its cause in
+`signoff/pending`, and `doc/notes.rst` has the design notes.
 
 ![Start-up at the three corners](doc/startup.png)
 
@@ -38,7 +56,71 @@ RESULTS_TEXT
 
 ![The drawn pump chain](layout/pump.png)
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output after start-up at full load, typical corner alone | at least 5.76, at most 6.24 | 5.9915 | V | tt | 5.9915 | 5.9915 | met on the schematic |
+| Output after start-up at full load | at least 5.76, at most 6.24 | 5.9915 | V | tt | 5.9915 | 5.9969 | met on the schematic |
+| Lowest output, 0 and 50 uA | at least 5.76 | 5.9249 | V | ss_cold rload=120k | 5.9249 | 5.984 | met on the schematic |
+| Highest output, 0 and 50 uA | at most 6.24 | 6.0366 | V | ff_hot rload=1e12 | 6.0217 | 6.0366 | met on the schematic |
+| Lowest output under mismatch, 0 and 50 uA | at least 5.76 | 5.9396 | V | tt rload=120k sample 1 | 5.9396 | 6.005 | met on the schematic |
+| Highest output under mismatch, 0 and 50 uA | at most 6.24 | 6.0425 | V | tt rload=120k sample 2 | 5.9943 | 6.0425 | met on the schematic |
+| Output ripple peak to peak, 0 and 50 uA | at most 0.12 | 0.09681 | V | ss_cold rload=120k | 0.036888 | 0.09681 | met on the schematic |
+| Largest switch source or drain above its n-well, regulating | at most 0.3 | 0.43826 | V | ff_hot rload=120k | 0.15824 | 0.43826 | missed on the schematic |
+| Largest switch source or drain above its n-well, start-up at full load | at most 0.3 | 1.1869 | V | ss_cold | 1.0513 | 1.1869 | missed on the schematic |
+| Power efficiency at 2.5 V and 50 uA | at least 30 | 39.107 | % | ff_hot rload=120k vdd=2.5 | 39.107 | 40.574 | met on the schematic |
+| Power efficiency at 2.5 V and 50 uA, typical | at least 40 | 40.574 | % | tt rload=120k vdd=2.5 | 40.574 | 40.574 | met on the schematic (stretch) |
+| Supply current with no load at 3.0 V, 27 C | at most 40 | 22.172 | uA | tt rload=1e12 | 22.172 | 22.172 | met on the schematic |
+| Output current at 6.0 V with regulation off, 2.5 V, slow, -40 C | at least 70 | 106.06 | uA | ss_cold | 106.06 | 106.06 | met on the schematic (stretch) |
+| Enable to inside the output band at full load (model) | at most 100 | 45.551 | us | ss_cold | 23.351 | 45.551 | met on the schematic |
+| Model against transistors, output voltage, regulation off, 2.5 V, 30 uA | at most 4 | 7.2069 | % | ss_cold vdd=2.5 | 1.1665 | 7.2069 | missed on the schematic |
+| Peak of the last well cell, free-running at 2.5 V and 30 uA | at most 13.5 | 13.436 | V | tt vdd=2.5 | 12.809 | 13.436 | met on the schematic |
+| Change of the transistor output over the last 3 us of the agreement run | at least -20, at most 20 | 905.54 | mV | ss_cold vdd=2.5 | 728.16 | 905.54 | missed on the schematic |
+| Largest main-switch on-resistance at mid-window, 45 % clock duty | at most 750 | 2414.6 | Ohm | ss_cold | 322.15 | 2414.6 | missed on the schematic |
+| Largest switch terminal above its well, free-running into 6.0 V | at most 0.3 | 0.79527 | V | ff_hot | -0.052551 | 0.79527 | missed on the schematic |
+| Largest switch gate drive, free-running into 6.0 V | at most 5.5 | 4.2904 | V | ff_hot | 2.9553 | 4.2904 | met on the schematic |
+| Largest gate voltage of a 5 V pump device with its channel on, start-up | at most 5.5 | 5.2634 | V | ff_hot | 4.933 | 5.2634 | met on the schematic |
+| Largest gate voltage of a 5 V pump device with its channel on, regulating | at most 5.5 | 4.8952 | V | ss_cold rload=120k | 4.3982 | 4.8952 | met on the schematic |
+| Largest drain to source voltage of a 5 V pump device, regulating | at most 10.5 | 6.1203 | V | ff_hot rload=120k | 5.021 | 6.1203 | met on the schematic |
+| Largest reverse junction voltage in the pump, regulating | at most 10.5 | 7.6488 | V | ff_hot rload=120k | 7.2155 | 7.6488 | met on the schematic |
+| Largest reverse junction voltage in the pump, start-up | at most 10.5 | 7.7047 | V | ff_hot | 7.2098 | 7.7047 | met on the schematic |
+| Peak of the last well cell, regulating | at most 13.5 | 8.8014 | V | ff_hot rload=120k | 8.5835 | 8.8014 | met on the schematic |
+| Largest p+ diffusion above its n-well in the pump, regulating | at most 0.3 | 1.051 | V | ss_cold rload=1e12 | 0.95475 | 1.051 | missed on the schematic |
+| Largest p+ diffusion above its n-well in the pump, start-up at full load | at most 0.3 | 1.2645 | V | ss_cold | 1.1331 | 1.2645 | missed on the schematic |
+| Largest mean of a pump well below the node two cells ahead, regulating at 2.5 V and 50 uA | at most 0.3 | 3.411e-05 | V | ff_hot rload=120k vdd=2.5 | 2.4286e-05 | 3.411e-05 | met on the schematic |
+| Highest output with en pulsed low every 10 us from the upper trip, no load | at most 6.24 | 6.0496 | V | ff_hot | 6.0496 | 6.0496 | met on the schematic |
+| Comparator supply current, enabled, 3.0 V | at most 8 | 6.9839 | uA | tt | 6.9839 | 6.9839 | met on the schematic |
+| Comparator supply current with en low | at most 0.1 | 0.0015309 | uA | ff_hot | 9.9673e-05 | 0.0015309 | met on the schematic |
+| Input hysteresis, upper less lower trip point | at least 1.5, at most 2.5 | 2.2179 | mV | ss_cold | 1.9027 | 2.2179 | met on the schematic |
+| Decision delay, 3 mV past the lower trip point | at most 60 | 38.437 | ns | ss_cold | 38.152 | 38.437 | met on the schematic |
+| Decision delay, 3 mV past the upper trip point | at most 60 | 43.079 | ns | ss_cold | 38.076 | 43.079 | met on the schematic |
+| From en rising to a settled, correct output | at most 150 | 92.928 | ns | ss_cold | 41.466 | 92.928 | met on the schematic |
+| Upper trip point spread under mismatch | at most 1.5 | 0.79277 | mV | tt, sigma of 30 samples | 0.79277 | 0.79277 | met on the schematic |
+| Lower trip point spread under mismatch | at most 1.5 | 0.81764 | mV | tt, sigma of 30 samples | 0.81764 | 0.81764 | met on the schematic |
+| Divider current at 6.0 V | at least 1.6, at most 2.5 | 1.7423 | uA | ff_hot | 1.7423 | 2.3571 | met on the schematic |
+| Tap over top at 6.0 V | at least 0.0995, at most 0.1005 | 0.10014 |  | tt | 0.10014 | 0.10014 | met on the schematic |
+| Ratio spread under mismatch, 0.8 % at 3 sigma | at most 0.00267 | 0.0013008 |  | tt, sigma/mean of 30 samples | 0.0013008 | 0.0013008 | met on the schematic |
+| Least main-clock non-overlap, 10 % to 10 %, both orders, 45 to 55 % duty | at least 2 | 2.2195 | ns | ff_hot | 2.2195 | 4.109 | met on the schematic |
+| Least switch-clock on-time per half period, 45, 50 and 55 % duty | at least 25 | 28.406 | ns | ss_cold | 28.406 | 30.68 | met on the schematic |
+| Least margin of a switch clock inside its main clock above 90 %, both ends | at least 1 | 1.382 | ns | ff_hot | 1.382 | 2.236 | met on the schematic |
+| Slowest main-clock rise or fall, 10 to 90 %, into the pump load | at most 3 | 2.7195 | ns | ff_hot | 2.308 | 2.7195 | met on the schematic |
+| Clock generator supply current while every cycle is skipped, 3.0 V | at most 6 | 2.0543 | uA | tt | 2.0543 | 2.0543 | met on the schematic |
+| Runt, cut or unpaired pulses, comparator edge swept over the period | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Outputs off their idle level while skipping or disabled | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Whole cycles skipped after enable, least | at least 2 | 2 |  | tt | 2 | 2 | met on the schematic |
+| Whole cycles skipped after enable, most | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
+| Comparator edge to the first changed cycle, worst over the sweep | at most 170 | 157.56 | ns | ss_cold | 154.66 | 157.56 | met on the schematic |
+| Narrowest main-clock pulse over the comparator sweep, 50 % duty | at least 35 | 42.846 | ns | ss_cold | 42.846 | 45.081 | met on the schematic |
+| Cycles issued during the comparator sweep | at least 20 | 24 |  | tt | 24 | 24 | met on the schematic |
+| Clock rail level with the battery above it, idle and at 600 uA | at least 2.4, at most 2.6 | 2.5606 | V | ff_hot iload=0 loop=1 vdd=3.6 | 2.5503 | 2.5606 | met on the schematic |
+| Clock rail level under mismatch, idle | at least 2.4, at most 2.6 | 2.6555 | V | tt iload=0 loop=1 vdd=3.0 sample 19 | 2.4572 | 2.6555 | missed on the schematic |
+| Battery less the mean clock rail while pumping free into 6.0 V, 2.5 V | at most 0.05 |  | V |  |  |  | not measured |
+| Largest fall of the clock rail inside a main-clock pulse, pumping free into 6.0 V | at most 0.2 |  | V |  |  |  | not measured |
+| From en rising to within 2 % of the final rail level, after 0.5 us disabled | at most 200 |  | ns |  |  |  | not measured |
+| Limiter supply current, enabled, clocks parked, 3.0 V | at most 3 | 2.5577 | uA | tt iload=0 loop=1 vdd=3.0 | 2.5577 | 2.5577 | met on the schematic |
+| Limiter supply current with en low | at most 0.1 |  | uA |  |  |  | not measured |
+| Phase margin of the limiter loop with the clock load, idle and at 600 uA | at least 45 | 69.19 | deg | ss_cold iload=0 loop=1 vdd=3.6 | 69.19 | 87.451 | met on the schematic |
+
+The plots are drawn by `doc/plot_curves.py` from the rawfiles of the same run.
 
 ## Ports
 
