@@ -152,13 +152,13 @@ Comparator and divider
   cut an internal node railed inside the hysteresis band and then slewed back on the tens of nA
   that 3 mV of overdrive gives. A cascoded 250/2 um pair into poly loads, two small gain stages
   and a decision stage keep every node but the last one within its tail current times its load.
-  The delay is now 38 to 48 ns, the wake-up 41 to 90 ns and the offset sigma 1.06 and 1.09 mV
-  (30 samples at tt).
+  In the sign-off run (schematic) the delay is 38 to 43 ns, the wake-up 41 to 93 ns and the
+  offset sigma 0.79 and 0.82 mV (30 samples at tt).
 - The comparison bench read the divider ratio while the enable kick was still on the tap, so
   the step past the upper trip gave about 1.7 mV of overdrive instead of 3 mV. The ratio is read
   before enable.
 - The divider's spread came from its two lower units. 300 kOhm units with a lower leg of four
-  units in series-parallel give 0.165 % sigma over 30 samples.
+  units in series-parallel give 0.13 % sigma over 30 samples in the sign-off run.
 - The late first request after enable came from the bench, which started every comparator node
   at 0 V under uic, and from the half-impedance reference replica. The replica has the tap's
   whole impedance and the regulation benches start from an operating point with en low. The

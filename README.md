@@ -41,7 +41,7 @@ limiter's pass gate where it sits in dropout, and then reads 0.9, 0.1 and 2.3 % 
 and its ff_hot run at 2.5 V, which failed to start in the table, reads a 54 mV dropout.
 
 The whole circuit starts up and regulates at every corner. The output stays within 5.92 to
-6.04 V at 0 and 50 uA, and within 5.94 to 6.05 V over ten mismatch samples. Steady ripple is 37
+6.04 V at 0 and 50 uA, and within 5.94 to 6.04 V over ten mismatch samples. Steady ripple is 37
 to 97 mV. The supply current with no load is 22 uA at tt, and the efficiency at 2.5 V and 50 uA is
 39 to 41 %. No 5 V device sees more than 5.26 V gate to channel, regulating or in start-up. The
 comparator decides in 38 to 43 ns with offset sigmas of 0.8 mV. The open items are the wells
@@ -144,7 +144,7 @@ vbat plus five clock swings, near 16 V, a hand estimate that was not simulated.
 - The regulation loop is hysteretic with no linear feedback amplifier, so no stability row applies
   to it. The limiter has a loop, and its phase margin is a row of the limiter bench (idle and at
   600 uA of clock load, three corners).
-- The comparator wakes in 40 to 90 ns (comparison bench, schematic) and the clock generator skips
+- The comparator wakes in 41 to 93 ns (comparison bench of the sign-off run, schematic) and the clock generator skips
   the first two cycles after enable, so the first burst follows en by about 200 ns.
 - The limiter's rail capacitor (150 pF) keeps its charge through a short disable, so a re-enable
   pumps at once. After en has been low for long enough to discharge the rail, the first enable
