@@ -195,7 +195,8 @@ simulations of its own, using ideal stand-ins for the rail that are not in the d
        four successive transfers at tt, 3.0 V.
      - degrades ripple and band margin
      - The rail capacitor is 150 pF, and the droop row of the limiter bench applies a train of
-       transfers. Whole-circuit ripple at 50 uA is 52 to 97 mV over the three corners.
+       transfers. Whole-circuit ripple is 37 to 97 mV over the three corners and both loads in
+       the sign-off run.
      - ``limiter_droop``
    * - The well cells' bias transistors, with their gates on the steady side, park the switch gate a
        threshold above the well, so that p+ stands up to 1.0 V above its well after each fall of
