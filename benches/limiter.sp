@@ -23,7 +23,9 @@ rhold vout hold 1
 
 .param vstart=6.0
 .include benches/near_trip.inc
-.ic v(xdut.vclk)={rail} v(xdut.xlimiter.fb)={rail*4/17} v(xdut.xlimiter.xcore.gate)={vdd}
+* The rail and the pass gate start where an earlier enable leaves them: the gate at vss in
+* dropout and about 0.6 V under vbat above it. The first enable after power-up is run below.
+.ic v(xdut.vclk)={rail} v(xdut.xlimiter.fb)={rail*4/17} v(xdut.xlimiter.xcore.gate)={vdd < 2.6 ? 0 : vdd - 0.6}
 
 * LIMITER ALONE WITH A PARKED CLOCK GENERATOR
 * The limiter has its own battery source so that its supply current can be read. Its rail
@@ -46,17 +48,18 @@ xfirst_clock vbat first_vclk 0 0 first_en 0 0 first_phi1 first_phi2 first_phi1s 
 * LOOP BROKEN AT THE AMPLIFIER INPUT
 * The divider tap reaches the input pair through 1 MH, and the test signal arrives through 1 F.
 * Both shrink to nothing in the transient, where they would only slow the solver. This copy is
-* powered in both modes, because an unpowered copy stalls the transient at its first step.
-vloop loop_battery 0 {vdd}
+* powered in both modes, and in the transient its supplies ramp up over 50 ns, because a copy
+* left unpowered or switched on at once stalls the solver at its first step (ff_hot, 2.5 V).
+vloop loop_battery 0 pwl(0 {vdd*loop} 50n {vdd})
 rloop loop_battery loop_vbat 0.5
-vloop_enable loop_en 0 {vdd}
+vloop_enable loop_en 0 pwl(0 {vdd*loop} 50n {vdd})
 vloop_reference loop_reference 0 0.6
 rloop_reference loop_reference loop_vref 10k
 xloop loop_vbat 0 loop_en loop_vref loop_fb loop_tap loop_vclk limiter_core
 lbreak loop_tap loop_fb {1e-9 + 1e6*loop}
 cbreak loop_fb loop_inject {1e-15 + loop}
 vinject loop_inject 0 dc 0 ac 1
-vloop_clock loop_clock_battery 0 {vdd}
+vloop_clock loop_clock_battery 0 pwl(0 {vdd*loop} 50n {vdd})
 xloop_clock loop_clock_battery loop_vclk 0 0 loop_en 0 0 loop_phi1 loop_phi2 loop_phi1s loop_phi2s loop_sw1 clockgen
 iload loop_vclk 0 {iload*loop}
 .nodeset v(loop_vclk)=2.55 v(loop_tap)=0.6 v(loop_fb)=0.6 v(xloop.gate)={vdd-0.75} v(xloop.pbias)={vdd-1.1}

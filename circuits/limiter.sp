@@ -49,12 +49,12 @@ xpull_r pull_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=27.6   ; 200 kOhm, ab
 
 * PASS DEVICE AND COMPENSATION
 * The gate is a high-impedance node, so it can reach vss in dropout with no standing current.
-* While en is low the switch carries the current and the gate keeps its charge, so the loop
+* While en is low the switch blocks the current and the gate keeps its charge, so the loop
 * resumes at once after a short disable. A weak pull-up brings the gate to vbat over a long
 * disable, so that an enable after power-up starts with the pass device off.
 xswitch supply enb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1055.8 ps=1102.2   ; in series with the pass device, wide enough for the dropout
 xpass vclk gate supply vbat sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=845.8 ps=892.2   ; under 50 mV of dropout with the switch at 2.5 V and ss_cold
-xhold1 gate en hold1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; about 0.2 uA, so a short disable keeps the gate
+xhold1 gate en hold1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; under 1 uA, so a disable of about a microsecond keeps the gate
 xhold2 hold1 en hold2 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold3 hold2 en hold3 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold4 hold3 en vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
