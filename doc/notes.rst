@@ -172,6 +172,35 @@ Comparator and divider
   clamp from vbat on n1, n2 and n3 holds them above vbat less a threshold, and the stress came to
   5.08 V.
 
+Clock swing limiter
+-------------------
+
+Figures are from the limiter bench (schematic) unless a run is named.
+
+- The pump takes 25 to 40 pC from vclk within about 10 ns of each main-clock edge (40 pC per
+  phi1 phase at ff_hot, 3.6 V, free-running into 6.0 V), not 20 pC over a transfer. No loop on a
+  few uA answers that fast, so a 150 pF rail capacitor carries each edge and the loop refills it
+  at the mean current.
+- With a Miller capacitor smaller than the pass gate the idle phase margin was 21 to 39 degrees.
+  A 2 pF Miller capacitor, output mirrors of 2 and a tail of a few nA give 69 to 87 degrees.
+- A first slew boost fed back one branch current instead of the difference and latched at 44 to
+  67 uA. A boost on the difference then made the pumping level ride 0.1 V high through
+  rectification. Both were removed.
+- A replica and a kick at wake-up pushed the rail from 2.55 V to 3.1 V and then to vbat at
+  ff_hot. They were removed.
+- Pulling the pass gate to vbat at every disable collapsed the rail to about 1.0 V at ss_cold and
+  2.5 V, and the dropout reached 0.33 V. A series switch now blocks the current while en is low
+  and the gate keeps its charge, and a pull-down starts the gate while the rail is under two
+  thresholds.
+- The rail-low detector first sat at one diode drop, and at ff_hot it pulled the gate all the
+  time, so the pumping level was 2.66 V. Its pull-down is now a long 0.42/4 device.
+- From a fully discharged rail the limiter still takes 2.9 to 5.6 us, and at ff_hot, 3.6 V and
+  no load that start overshoots to about 2.7 V. Listed.
+- The level spreads with about 38 mV sigma over 30 samples, because the amplifier's mirrors work
+  at nA in weak inversion. Larger loads and mirrors would be the next attempt. Listed.
+- The limiter bench's free-running chain stopped at 10 ps with a time step too small at ff_hot
+  and 2.5 V under uic. It now starts from an operating point.
+
 Clock generator
 ---------------
 
