@@ -37,8 +37,10 @@ generator, comparator and divider from their schematics with junction areas. sig
 row "on the schematic", because the top level is not drawn. Two benches changed after that run and
 were rerun alone with `signoff sim` at the three corners: the agreement run now starts with the
 limiter's pass gate where it sits in dropout, and then reads 0.9, 0.1 and 2.3 % for
-`model_agreement` (ss_cold, tt, ff_hot); the limiter bench now starts from an operating point,
-and its ff_hot run at 2.5 V, which failed to start in the table, reads a 54 mV dropout.
+`model_agreement` (ss_cold, tt, ff_hot); the limiter bench now starts from an operating point with
+its pumping chain's pass gate held where an earlier enable left it, and every limiter row but the
+level under mismatch is then met at the three corners (dropout 7 to 12 mV at 2.5 V, droop 0.18 V
+at most, phase margin 69 degrees at least).
 
 The whole circuit starts up and regulates at every corner. The output stays within 5.92 to
 6.04 V at 0 and 50 uA, and within 5.94 to 6.04 V over ten mismatch samples. Steady ripple is 37
@@ -46,8 +48,8 @@ to 97 mV. The supply current with no load is 22 uA at tt, and the efficiency at 
 39 to 41 %. No 5 V device sees more than 5.26 V gate to channel, regulating or in start-up. The
 comparator decides in 38 to 43 ns with offset sigmas of 0.8 mV. The open items are the wells
 (0.44 V forward at ff_hot, 1.05 to 1.19 V during start-up, and about 1.0 V at other p+ diffusions
-in the wells), the switch on-resistance at ss_cold, the limiter's level spread under mismatch,
-its dropout at ff_hot and its start from a discharged rail. Each is listed with its cause in
+in the wells), the switch on-resistance at ss_cold, the limiter's level spread under mismatch
+and its start from a discharged rail. Each is listed with its cause in
 `signoff/pending`, and `doc/notes.rst` has the design notes.
 
 ![Start-up at the three corners](doc/startup.png)
