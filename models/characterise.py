@@ -171,6 +171,11 @@ def on_resistance(time, source, drain, current, start, stop):
     return float(np.median(vds[chosen] / ids[chosen]))
 
 
+def charging_current(cpump, time, node):
+    """Current into a pump capacitor whose bottom plate rests, from the slope of its top plate."""
+    return cpump * np.gradient(node, time)
+
+
 def coth(x):
     return 1.0 / np.tanh(x)
 
@@ -210,7 +215,7 @@ def switch_parameters(vectors):
     # A switch charges the next cell's capacitor while that cell's clock rests low, so its
     # current is C dV/dt of the receiving node. Cell 4 charges the held output. The node's
     # wiring and well capacitance are left out, which reads Ron a little high.
-    currents = {cell: cpump * np.gradient(vectors[node], time) for cell, node in ((1, "n1"), (2, "n2"), (3, "n3"))}
+    currents = {cell: charging_current(cpump, time, vectors[node]) for cell, node in ((1, "n1"), (2, "n2"), (3, "n3"))}
     currents[4] = vectors["ihold"]
 
     # SWITCH WINDOWS

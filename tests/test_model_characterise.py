@@ -3,7 +3,7 @@ import pytest
 
 from measure.waveform import MeasureError
 from models import characterise
-from models.characterise import (CharacteriseError, corner_from_environment, decision_delay,
+from models.characterise import (CharacteriseError, charging_current, corner_from_environment, decision_delay,
                                  effective_parasitic, on_resistance, output_resistance,
                                  trip_points, windows)
 
@@ -25,6 +25,18 @@ def transfer(ron, cpump=10e-12, start=10e-9, stop=55e-9, settle=0.5e-9):
 @pytest.mark.parametrize("ron", [200.0, 750.0])
 def test_on_resistance_reads_the_settled_tail(ron):
     time, source, drain, current = transfer(ron)
+    assert on_resistance(time, source, drain, current, 10e-9, 55e-9) == pytest.approx(ron, rel=0.02)
+
+
+@pytest.mark.parametrize("ron", [200.0, 750.0])
+def test_on_resistance_from_the_charged_capacitor(ron):
+    # The receiving cell charges from 6.0 towards the 8.0 V source with Ron C.
+    cpump = 10e-12
+    time = np.arange(0, 60e-9, STEP)
+    after = np.clip(time - 10e-9, 0, None)
+    drain = np.where(time < 10e-9, 6.0, 8.0 - 2.0 * np.exp(-after / (ron * cpump)))
+    source = np.full_like(time, 8.0)
+    current = charging_current(cpump, time, drain)
     assert on_resistance(time, source, drain, current, 10e-9, 55e-9) == pytest.approx(ron, rel=0.02)
 
 
