@@ -3,16 +3,16 @@
 * WELL KEEPER
 * The well takes the higher of the node two cells ahead (c) and the switch's own terminals.
 * A cross-coupled pair picks max(a, b) onto mid, and the second pair picks max(mid, c) onto the
-* well. The two-ahead node reaches the well through xkd, whose gate (gk) is the switch terminal
-* on the opposite phase to c, so it is fully on whenever c rises and the well follows c's edge
-* without a threshold of dead band. The lift capacitor raises the well with the clock of the
+* well. The two-ahead node reaches the well through xkd, whose gate (gk) is a node that is low
+* while c is high (n2 for cells 2 and 3, w1 for the output cell, n1 for cell 1), so xkd has no
+* threshold of dead band as c rises. The lift capacitor raises the well with the clock of the
 * terminal that rises while c is low. Every device sits in the well it drives.
 .subckt pump_keeper a b c gk lift mid well
 xka mid b a well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkb mid a b well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkc well c mid well sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xkd well gk c well sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16   ; follows a 2.5 V edge within 0.3 V
-xlift well lift sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; about 0.3 of the well's capacitance
+xkd well gk c well sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16   ; twice the keepers, the well still lags c's edge by 0.4 V or more
+xlift well lift sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; one small unit, so its falling edge pulls the well down only a few hundred mV
 .ends pump_keeper
 
 * PUMP CELL
