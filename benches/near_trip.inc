@@ -9,5 +9,5 @@
 + v(xdut.xpump.n2)={vdd+stage} v(xdut.xpump.gate2)={vdd+stage} v(xdut.xpump.mid2)={vdd+stage} v(xdut.xpump.well2)={vstart}
 + v(xdut.xpump.n3)={vdd+2*stage} v(xdut.xpump.gate3)={vdd+2*stage} v(xdut.xpump.mid3)={vdd+2*stage} v(xdut.xpump.well3)={vstart}
 + v(xdut.xpump.gate4)={vstart} v(xdut.xpump.mid4)={vstart} v(xdut.xpump.well4)={lift}
-+ v(xdut.xpump.w1)={vstart} v(xdut.xpump.gatew1)={vstart} v(xdut.xpump.wellw1)={vstart}
-+ v(xdut.xpump.w2)={lift} v(xdut.xpump.gatew2)={lift} v(xdut.xpump.wellw2)={lift}
++ v(xdut.xpump.w1)={vstart} v(xdut.xpump.gatew1)={vstart} v(xdut.xpump.wellw1)={vstart} v(xdut.xpump.bwellw1)={vstart}
++ v(xdut.xpump.w2)={lift} v(xdut.xpump.gatew2)={lift} v(xdut.xpump.wellw2)={lift} v(xdut.xpump.bwellw2)={lift}

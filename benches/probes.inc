@@ -17,6 +17,8 @@ let well3 = v(xdut.xpump.well3)
 let well4 = v(xdut.xpump.well4)
 let wellw1 = v(xdut.xpump.wellw1)
 let wellw2 = v(xdut.xpump.wellw2)
+let bwellw1 = v(xdut.xpump.bwellw1)
+let bwellw2 = v(xdut.xpump.bwellw2)
 let gate1 = v(xdut.xpump.gate1)
 let gate2 = v(xdut.xpump.gate2)
 let gate3 = v(xdut.xpump.gate3)

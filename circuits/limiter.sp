@@ -23,16 +23,16 @@ xsense tail gate sense_supply vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=
 * INPUT PAIR
 xin_fb dfb fb tail vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 40 um2 each for offset
 xin_ref dref vref tail vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_fb dfb dfb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_ref dref dref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_fb dfb dfb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 32 um2 for offset, because the diode loads leave the stage a gain near one
+xload_ref dref dref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff_fb dfb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_ref dref enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT STAGE
-xsink gate dfb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; output mirrors of 2, so the idle crossover stays under the rail pole
-xmirror_n mirror dref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_p mirror mirror vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource gate mirror vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink gate dfb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; output mirrors of 2, so the idle crossover stays under the rail pole, and 64 um2 for offset
+xmirror_n mirror dref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_p mirror mirror vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 64 um2, the largest share of the offset at 4 um2
+xsource gate mirror vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RAIL-LOW PULL-DOWN
 * While vclk is under about two thresholds (1.0 to 1.9 V over the corners), the gate is pulled

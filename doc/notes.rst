@@ -90,6 +90,36 @@ before the limiter was in. That rail is an experiment only and is not in any com
   output, so that p+ sits up to 1.0 V above its well after each fall of the drain, and xkd's
   source lags a rising two-ahead node by 0.4 to 0.9 V. Both are in ``signoff/pending``.
 
+Pump chain, revision 3
+----------------------
+
+The figures below are from regulation runs of the extracted pump at 120 kOhm unless a run is
+named.
+
+- The main-clock edges into the pump are 0.3 to 0.5 ns long, because the pump capacitors float
+  between transfers and the drivers see little load. A well with about 160 fF of drawn and
+  junction capacitance cannot follow such a step through any keeper (xkd lagged n3 by 0.82 V at
+  tt and 0.94 V at ff_hot in cell 1). Slower edges from split predrivers (fast turn-off, slow
+  turn-on of the output devices) halved the lag in a schematic run at tt, but while both output
+  devices were off the falling gate of the large pfet pulled phi1 0.5 V below ground through its
+  Miller capacitance, and w1 fell 0.6 V under vout. That driver was dropped.
+- Each well is now coupled to the node it has to follow by a 0.29 pF MIM: cell 1 to n3, cell 3
+  to phi1 (at ff_hot n3 rises above w1), the output cell to w2, and cell 2 to vout, where it
+  only steadies the well. Cells 2 and 3 keep a smaller coupling to phi2 (0.1 pF) for the start
+  of a burst at high battery, when n2 rises above vout and w1. Cell 1's small coupling is on
+  phi1 and the output cell's on phi2. Coupling to the two-ahead node alone left cells 2 and 3
+  0.56 V under n2 at ff_hot.
+- The well cells' bias transistor parked the switch gate at a threshold above the output while
+  the drain fell to the output, so its drain stood about 1.0 V above the well at every corner.
+  It now sits in a well of its own, held at the higher of the gate and the drain by a 3 um pair.
+  A 32 fF coupling of that well to the drain made it worse (0.61 V at tt), because the pair then
+  let the well down to a threshold above the drain while the gate was boosted low, and it was
+  dropped.
+- The bias transistors of cells 2 to 4 lagged their falling drain by 0.7 V at ff_hot, because the
+  gate node carries the 0.5 pF boost capacitor. They are 6 um wide.
+- With these changes the pump delivers more: the free-running output at 2.5 V and 30 uA rose
+  from 8.48 to 8.64 V at tt, and efficiency at 2.5 V and 50 uA from 40.5 to 42.0 %.
+
 Benches
 -------
 
@@ -116,6 +146,15 @@ Benches
   idle state is now a Dickson ladder of equal stage gains at each corner.
 - Two ``signoff sim`` runs of one bench in one tree at the same time refuse to start. Each needs
   its own ``--out``.
+- Under eight parallel runs the 102 us start-up run took close to its 20 minute limit, and in a
+  loaded run at tt and ss_cold it was stopped there. Every corner is in the band within about
+  40 us of enable, so the run now ends at 72 us. The regulation bench covers the steady state.
+- The agreement run's 0.2 ns step cap came from the first start-up runs. With 1 ns the transistor
+  run takes about a third of the time, and model_agreement moved by under 1.1 % at tt.
+- The agreement run started the well cells one well swing above their low levels. With the
+  well cells' bias transistors in their own wells that state never lets the w1 cell's switch
+  turn on, because its bias transistor holds the gate on w1 while w1 stays more than a threshold
+  above vout, and w2 rose to 13.9 V at tt. The well cells now start at their low levels.
 
 Comparator and divider
 ----------------------
@@ -196,8 +235,17 @@ Figures are from the limiter bench (schematic) unless a run is named.
   time, so the pumping level was 2.66 V. Its pull-down is now a long 0.42/4 device.
 - From a fully discharged rail the limiter still takes 2.9 to 5.6 us, and at ff_hot, 3.6 V and
   no load that start overshoots to about 2.7 V. Listed.
-- The level spreads with about 38 mV sigma over 30 samples, because the amplifier's mirrors work
-  at nA in weak inversion. Larger loads and mirrors would be the next attempt. Listed.
+- The level spread with about 46 mV sigma over 30 samples, and 10 of 60 samples fell outside
+  2.4 to 2.6 V. Each device's threshold was referred to the level with a 1 mV source in series
+  with its gate (tt, 3.0 V, loop mode). The diode loads (2 um2) and the output mirrors (4 um2)
+  gave 80 % of the spread, because the diode loads leave the first stage a gain near one. Both
+  were scaled by four in width and length, so the currents stay where they were. The spread is
+  now 17 mV sigma and every sample lies between 2.515 and 2.585 V. The input pair now has the
+  largest share.
+- Every loop-mode operating point of the limiter bench fails the direct solve and dynamic gmin
+  stepping, and true gmin stepping then finds it. On the way an xhigh_po divider unit can
+  overflow (``out of range for ^``), which voids the run. A candidate with a doubled input pair
+  (13.8 mV sigma) lost one sample to this and was not kept.
 - The limiter bench's free-running chain stopped at 10 ps with a time step too small at ff_hot
   and 2.5 V under uic. It now starts from an operating point.
 

@@ -27,15 +27,16 @@ set cell_types {
         }
         caps {
             {35 36 4 b phi}
-            {5 5 1 well vss}
+            {12 12 1 well c}
+            {7 7 1 well phi}
         }
     }
     pump_cell {
-        ports {a b c phi phis gk lift bg gate mid well vbat vss}
+        ports {a b c phi phis gk follow lift bg gate mid well vbat vss}
         wells {
             well {
                 xms {10 4 {b gate a}}
-                xmb {2 1 {gate bg b}}
+                xmb {6 1 {gate bg b}}
                 xka {4 1 {mid b a}}
                 xkb {4 1 {mid a b}}
                 xkc {6 1 {well c mid}}
@@ -48,15 +49,16 @@ set cell_types {
         caps {
             {35 36 4 b phi}
             {16 16 1 gate phis}
-            {5 5 1 well lift}
+            {12 12 1 well follow}
+            {7 7 1 well lift}
         }
     }
     pump_output {
-        ports {a b c phis gk lift bg gate mid well vss}
+        ports {a b c phis gk follow lift bg gate mid well vss}
         wells {
             well {
                 xms {10 4 {b gate a}}
-                xmb {2 1 {gate bg b}}
+                xmb {6 1 {gate bg b}}
                 xka {4 1 {mid b a}}
                 xkb {4 1 {mid a b}}
                 xkc {6 1 {well c mid}}
@@ -67,17 +69,22 @@ set cell_types {
         caps {
             {35 36 4 b vss}
             {16 16 1 gate phis}
-            {5 5 1 well lift}
+            {12 12 1 well follow}
+            {7 7 1 well lift}
         }
     }
     pump_well {
-        ports {a b phi phis gate well vss}
+        ports {a b phi phis gate well bwell vss}
         wells {
             well {
                 xms {4 1 {b gate a}}
-                xmb {4 1 {gate a b}}
                 xka {3 1 {well b a}}
                 xkb {3 1 {well a b}}
+            }
+            bwell {
+                xmb {4 1 {gate a b}}
+                xga {3 1 {bwell b gate}}
+                xgb {3 1 {bwell gate b}}
             }
         }
         substrate {}
@@ -93,11 +100,11 @@ set cell_types {
 
 set chain {
     xcell1 pump_first  {vbat n1 n3 phi1 sw1 phi2s bias1 gate1 mid1 well1 vss}
-    xcell2 pump_cell   {n1 n2 vout phi2 phi1s n2 phi2 n1 gate2 mid2 well2 vbat vss}
-    xcell3 pump_cell   {n2 n3 w1 phi1 phi2s n2 phi2 n2 gate3 mid3 well3 vbat vss}
-    xcell4 pump_output {n3 vout w2 phi1s w1 phi1 n3 gate4 mid4 well4 vss}
-    xwell1 pump_well   {vout w1 phi1 phi2s gatew1 wellw1 vss}
-    xwell2 pump_well   {w1 w2 phi2 phi1s gatew2 wellw2 vss}
+    xcell2 pump_cell   {n1 n2 vout phi2 phi1s n2 vout phi2 n1 gate2 mid2 well2 vbat vss}
+    xcell3 pump_cell   {n2 n3 w1 phi1 phi2s n2 phi1 phi2 n2 gate3 mid3 well3 vbat vss}
+    xcell4 pump_output {n3 vout w2 phi1s w1 w2 phi2 n3 gate4 mid4 well4 vss}
+    xwell1 pump_well   {vout w1 phi1 phi2s gatew1 wellw1 bwellw1 vss}
+    xwell2 pump_well   {w1 w2 phi2 phi1s gatew2 wellw2 bwellw2 vss}
 }
 
 set ports {vbat vss phi1 phi2 phi1s phi2s sw1 vout}

@@ -18,8 +18,8 @@ DEVICES = (
     ("mb2", "p", "gate2", "n1", "n2", "well2"),
     ("mb3", "p", "gate3", "n2", "n3", "well3"),
     ("mb4", "p", "gate4", "n3", "vout", "well4"),
-    ("mbw1", "p", "gatew1", "vout", "w1", "wellw1"),
-    ("mbw2", "p", "gatew2", "w1", "w2", "wellw2"),
+    ("mbw1", "p", "gatew1", "vout", "w1", "bwellw1"),
+    ("mbw2", "p", "gatew2", "w1", "w2", "bwellw2"),
 
     # START-UP CLAMPS
     ("cl1", "n", "n1", "vbat", "vbat", "0"),
@@ -47,12 +47,16 @@ DEVICES = (
     ("kw1b", "p", "wellw1", "vout", "w1", "wellw1"),
     ("kw2a", "p", "wellw2", "w2", "w1", "wellw2"),
     ("kw2b", "p", "wellw2", "w1", "w2", "wellw2"),
+    ("gw1a", "p", "bwellw1", "w1", "gatew1", "bwellw1"),
+    ("gw1b", "p", "bwellw1", "gatew1", "w1", "bwellw1"),
+    ("gw2a", "p", "bwellw2", "w2", "gatew2", "bwellw2"),
+    ("gw2b", "p", "bwellw2", "gatew2", "w2", "bwellw2"),
 )
 
 SWITCHES = ("ms1", "ms2", "ms3", "ms4", "msw1", "msw2")  # judged for well bias
 
 # n-wells of the chain
-WELLS = ("well1", "well2", "well3", "well4", "wellw1", "wellw2")
+WELLS = ("well1", "well2", "well3", "well4", "wellw1", "wellw2", "bwellw1", "bwellw2")
 
 
 def nodes(devices=DEVICES):

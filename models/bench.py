@@ -27,9 +27,10 @@ AGREEMENT_VECTORS = ["vbat", "vout", "w2"]
 def agreement_deck(corner, vstart):
     """Whole circuit at 30 uA, regulation off, started from the model's output voltage.
 
-    The chain nodes start at their low levels for an even share of vout - vbat per cell,
-    the wells at the highest node they see, and the limiter's pass gate at vss, where it sits
-    in dropout at 2.5 V, so only the output pole is left to settle.
+    The chain nodes and the well cells start at their low levels, the chain with an even share
+    of vout - vbat per cell, the wells at the highest node they see, and the limiter's pass gate
+    at vss, where it sits in dropout at 2.5 V, so only the output pole is left to settle. A well
+    cell started a threshold above vout never turns its switch on, so w1 starts at vout.
     """
     vbat = corner.vdd
     stage = (vstart - vbat) / 3
@@ -42,14 +43,16 @@ def agreement_deck(corner, vstart):
         "xdut.xpump.n1": vbat,
         "xdut.xpump.n2": vbat + stage,
         "xdut.xpump.n3": vbat + 2 * stage,
-        "xdut.xpump.w1": vstart + well,
-        "xdut.xpump.w2": vstart + 2 * well,
+        "xdut.xpump.w1": vstart,
+        "xdut.xpump.w2": vstart + well,
         "xdut.xpump.well1": 2 * vbat + 2 * stage,
         "xdut.xpump.well2": vstart,
-        "xdut.xpump.well3": vstart + well,
-        "xdut.xpump.well4": vstart + 2 * well,
-        "xdut.xpump.wellw1": vstart + well,
-        "xdut.xpump.wellw2": vstart + 2 * well,
+        "xdut.xpump.well3": vstart,
+        "xdut.xpump.well4": vstart + well,
+        "xdut.xpump.wellw1": vstart,
+        "xdut.xpump.wellw2": vstart + well,
+        "xdut.xpump.bwellw1": vstart,
+        "xdut.xpump.bwellw2": vstart + well,
     }
     initial = " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
     return f"""sonrise model agreement, regulation off at {AGREEMENT_LOAD * 1e6:g} uA
@@ -68,7 +71,7 @@ iload vout 0 {AGREEMENT_LOAD:g}
 .ic {initial}
 
 .save v(vbat) v(vout) v(xdut.xpump.w2)
-.tran 0.2n {AGREEMENT_STOP:g}
+.tran 1n {AGREEMENT_STOP:g}
 
 .control
 set num_threads=1

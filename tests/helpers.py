@@ -16,6 +16,7 @@ ENABLE_DELAY = 200e-9
 QUIET = {
     "vbat": VBAT, "n1": 4.0, "n2": 5.0, "n3": 6.3, "w1": 6.2, "w2": 6.4,
     "well1": 6.5, "well2": 6.5, "well3": 6.5, "well4": 6.5, "wellw1": 6.2, "wellw2": 6.4,
+    "bwellw1": 6.2, "bwellw2": 6.4,
     "gate1": 3.0, "gate2": 3.0, "gate3": 3.0, "gate4": 3.0, "gatew1": 3.0, "gatew2": 3.0,
     "mid1": 5.5, "mid2": 5.5, "mid3": 5.5, "mid4": 5.5,
     "bias1": 3.0, "sw1": 3.0, "phi1": 0.0, "phi2s": 3.0,
