@@ -149,8 +149,16 @@ Benches
 - Under eight parallel runs the 102 us start-up run took close to its 20 minute limit, and in a
   loaded run at tt and ss_cold it was stopped there. Every corner is in the band within about
   40 us of enable, so the run now ends at 72 us. The regulation bench covers the steady state.
-- The agreement run's 0.2 ns step cap came from the first start-up runs. With 1 ns the transistor
-  run takes about a third of the time, and model_agreement moved by under 1.1 % at tt.
+- The sign-off of commit d0e225e took 39 minutes on eight cores (``make layout`` and
+  ``signoff/sonrise.toml``), against an aim of 30 minutes. By the run folders' times the twenty
+  mismatch runs of the regulation bench took 37 % of the run time, the other regulation runs
+  18 %, the limiter's transient runs 17 % and start-up 11 %. A no-load run needs 150 us, because
+  at ff_hot the fifth burst started at 111 us in the previous version and the ripple row needs
+  five. A 20 ns step cap in place of 5 ns saved 5 % of a 50 us no-load run at tt, because the
+  clock edges set the steps.
+- The agreement run capped its step at 0.2 ns. At 1 ns its transistor run at tt took 2.1 minutes,
+  against 8.7 minutes at 0.2 ns in the sign-off run of the previous version, which shared the
+  machine with more runs.
 - The agreement run started the well cells one well swing above their low levels. With the
   well cells' bias transistors in their own wells that state never lets the w1 cell's switch
   turn on, because its bias transistor holds the gate on w1 while w1 stays more than a threshold
@@ -245,7 +253,12 @@ Figures are from the limiter bench (schematic) unless a run is named.
 - Every loop-mode operating point of the limiter bench fails the direct solve and dynamic gmin
   stepping, and true gmin stepping then finds it. On the way an xhigh_po divider unit can
   overflow (``out of range for ^``), which voids the run. A candidate with a doubled input pair
-  (13.8 mV sigma) lost one sample to this and was not kept.
+  (13.8 mV sigma) lost one sample to this and was not kept. In the sign-off run of the revised
+  pump the same happened at ss_cold and 3.6 V and in three mismatch samples, so three limiter
+  rows read "not measured" (listed). The copies that only the transient uses are unpowered in
+  loop mode and leave floating nodes. A shunt from every node to ground (``rshunt``) removed
+  the overflow in those cases, but at 1e12, 1e13 and 1e15 Ohm it sent one or two other runs to a
+  second operating point with the rail at the battery (2.99 to 3.65 V), so it was not kept.
 - The limiter bench's free-running chain stopped at 10 ps with a time step too small at ff_hot
   and 2.5 V under uic. It now starts from an operating point.
 
