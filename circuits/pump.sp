@@ -7,15 +7,16 @@
 * while c is high (n2 for cells 2 and 3, w1 for the output cell, n1 for cell 1), so xkd has no
 * threshold of dead band as c rises. Every device sits in the well it drives.
 * The clock edges are a few hundred ps long, far faster than xkd can charge the well, so the
-* well is coupled to c, which carries it through c's own steps. Cells 2 and 3 also couple it to
-* phi2, because n2 rises above c at the start of a burst at high battery.
+* well is coupled to the node it has to follow (follow): c in cells 1, 2 and 4, phi1 in cell 3,
+* where n3 rises above w1 at high battery. The smaller lift goes to phi2 in cells 2 to 4, because
+* n2 rises above c at the start of a burst at high battery, and to phi1 in cell 1.
 .subckt pump_keeper a b c gk follow lift mid well
 xka mid b a well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkb mid a b well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkc well c mid well sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xkd well gk c well sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16   ; twice the keepers, the well still lags c's edge by 0.4 V or more
 xfollow well follow sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; 0.29 pF, about 1.5 times the drawn well's own capacitance
-xlift well lift sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; about 0.5 V of lift, under a threshold, so kc never drains it
+xlift well lift sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; about 0.5 V of lift, under a threshold, so kc does not drain it
 .ends pump_keeper
 
 * PUMP CELL

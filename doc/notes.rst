@@ -102,13 +102,13 @@ named.
   tt and 0.94 V at ff_hot in cell 1). Slower edges from split predrivers (fast turn-off, slow
   turn-on of the output devices) halved the lag in a schematic run at tt, but while both output
   devices were off the falling gate of the large pfet pulled phi1 0.5 V below ground through its
-  Miller capacitance, and w1 fell 0.6 V under vout. That driver was dropped.
+  Miller capacitance, and w1 fell 0.6 V under vout in that run. That driver was dropped.
 - Each well is now coupled to the node it has to follow by a 0.29 pF MIM: cell 1 to n3, cell 3
   to phi1 (at ff_hot n3 rises above w1), the output cell to w2, and cell 2 to vout, where it
   only steadies the well. Cells 2 and 3 keep a smaller coupling to phi2 (0.1 pF) for the start
   of a burst at high battery, when n2 rises above vout and w1. Cell 1's small coupling is on
   phi1 and the output cell's on phi2. Coupling to the two-ahead node alone left cells 2 and 3
-  0.56 V under n2 at ff_hot.
+  0.56 V under n2 at ff_hot in a schematic run.
 - The well cells' bias transistor parked the switch gate at a threshold above the output while
   the drain fell to the output, so its drain stood about 1.0 V above the well at every corner.
   It now sits in a well of its own, held at the higher of the gate and the drain by a 3 um pair.
@@ -117,8 +117,10 @@ named.
   dropped.
 - The bias transistors of cells 2 to 4 lagged their falling drain by 0.7 V at ff_hot, because the
   gate node carries the 0.5 pF boost capacitor. They are 6 um wide.
-- With these changes the pump delivers more: the free-running output at 2.5 V and 30 uA rose
-  from 8.48 to 8.64 V at tt, and efficiency at 2.5 V and 50 uA from 40.5 to 42.0 %.
+- With these changes the pump delivers more. At tt the free-running output at 2.5 V and 30 uA
+  (agreement bench) rose from 8.48 to 8.62 V, and the efficiency at 2.5 V and 50 uA (regulation
+  bench) from 40.6 to 41.9 %, both extracted, the earlier figure from a run of commit 9eeea69
+  and the later from the sign-off run of d0e225e.
 
 Benches
 -------
@@ -247,9 +249,10 @@ Figures are from the limiter bench (schematic) unless a run is named.
   2.4 to 2.6 V. Each device's threshold was referred to the level with a 1 mV source in series
   with its gate (tt, 3.0 V, loop mode). The diode loads (2 um2) and the output mirrors (4 um2)
   gave 80 % of the spread, because the diode loads leave the first stage a gain near one. Both
-  were scaled by four in width and length, so the currents stay where they were. The spread is
-  now 17 mV sigma and every sample lies between 2.515 and 2.585 V. The input pair now has the
-  largest share.
+  were scaled by four in width and length, so the currents stay where they were. In a limiter
+  bench run with the previous pump the spread came to 17 mV sigma, with all 60 samples between
+  2.514 and 2.585 V. In the sign-off run of d0e225e the 57 measured samples lie between 2.516 and
+  2.586 V. The input pair now has the largest share.
 - Every loop-mode operating point of the limiter bench fails the direct solve and dynamic gmin
   stepping, and true gmin stepping then finds it. On the way an xhigh_po divider unit can
   overflow (``out of range for ^``), which voids the run. A candidate with a doubled input pair
