@@ -36,7 +36,7 @@ picture: layout
 # Each block's shortest bench at every crossing corner, four runs at a time. Not part of CI;
 # doc/crossings.rst records the results.
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_passives_high ff_passives_low
-CROSSING_BENCHES := clock switch limiter comparison ratio
+CROSSING_BENCHES := clock switch limiter limiter_loop comparison ratio
 
 crossings: layout
 	@mkdir -p build/crossings

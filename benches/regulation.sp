@@ -4,7 +4,11 @@ sonrise regulation from a state near the lower trip
 
 .param rload=120k
 .param ten=200n
-.param tstop={rload > 1e9 ? 150u : 40u}
+* A mismatch sample is judged for the band alone, which needs fewer bursts (MC_MM_SWITCH is
+* the kit's mismatch switch, 1 in a sample).
+.param sampled={MC_MM_SWITCH}
+.param tstop={rload > 1e9 ? (sampled > 0.5 ? 90u : 150u) : 40u}
+vsampled sampled 0 {sampled}
 
 * SOURCES
 vbattery battery 0 {vdd}
@@ -27,6 +31,7 @@ rload load 0 {rload}
 .include benches/near_trip.inc
 
 .include benches/probes_save.inc
+.save v(sampled)
 
 .tran 5n {tstop}
 
@@ -34,6 +39,6 @@ rload load 0 {rload}
 set num_threads=1
 run
 source benches/probes.inc
-write regulation.raw time clk en vbat ibat vout iload phi1 phi2 phi1s phi2s sw1 n1 n2 n3 w1 w2 well1 well2 well3 well4 wellw1 wellw2 bwellw1 bwellw2 gate1 gate2 gate3 gate4 gatew1 gatew2 bias1 mid1 mid2 mid3 mid4
+write regulation.raw time clk en vbat ibat vout iload sampled phi1 phi2 phi1s phi2s sw1 n1 n2 n3 w1 w2 well1 well2 well3 well4 wellw1 wellw2 bwellw1 bwellw2 gate1 gate2 gate3 gate4 gatew1 gatew2 bias1 mid1 mid2 mid3 mid4
 .endc
 .end

@@ -94,10 +94,140 @@ coefficient of res_xhigh_po, so the divider current above is its 27 C value at e
 temperature. By the kit's equations the divider draws about 1.47 uA at ``ff_cold_high``, under
 the 1.6 uA minimum of ``divider_current``. This is listed in ``signoff/pending``.
 
-Not run
+Clock generator
+---------------
+
+The clock generator meets every row at four crossings. At ``ff_cold_high`` the least
+non-overlap is 1.95 ns against the 2 ns of ``clock_gap``, because the gap is the rise time of a
+sense node into a MIM load, and the fast, cold devices at 3.6 V charge it quickest. The least
+switch on-time is 25.03 ns at ``ss_hot_low``, so a longer gap cannot simply be bought with a
+weaker sense pull-up. The miss is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gap (ns)
+     - Switch on (ns)
+     - Nesting (ns)
+     - Slowest edge (ns)
+     - Latency (ns)
+   * - ``ss_hot_low``
+     - 4.53
+     - 25.03
+     - 2.76
+     - 2.72
+     - 160.1
+   * - ``ff_cold_high``
+     - 1.95
+     - 33.42
+     - 1.06
+     - 2.31
+     - 153.0
+   * - ``ff_hot_low``
+     - 3.27
+     - 28.31
+     - 2.02
+     - 2.59
+     - 157.3
+   * - ``ss_passives_high``
+     - 3.77
+     - 27.35
+     - 1.92
+     - 2.94
+     - 157.3
+   * - ``ff_passives_low``
+     - 2.33
+     - 32.96
+     - 1.50
+     - 2.13
+     - 154.0
+
+Runts, parking errors, hold cycles (2), pulse width and the sweep are met at every crossing.
+
+Pump switch
+-----------
+
+The switch bench runs free into 6.0 V from the schematic switch cell. Its two open rows at the
+sign-off corners are open at the crossings too. The on-resistance is 969 Ohm at ``ss_hot_low``
+against 750 Ohm, and a switch terminal stands up to 0.99 V above its well at ``ff_cold_high``
+(``switch_well_free_running``, 0.3 V). Gate drive stays at or under 4.51 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - On-resistance (Ohm)
+     - Terminal above well (V)
+     - Gate drive (V)
+   * - ``ss_hot_low``
+     - 969
+     - -0.17
+     - 2.92
+   * - ``ff_cold_high``
+     - 242
+     - 0.99
+     - 4.51
+   * - ``ff_hot_low``
+     - 677
+     - -0.19
+     - 2.94
+   * - ``ss_passives_high``
+     - 554
+     - 0.41
+     - 3.78
+   * - ``ff_passives_low``
+     - 434
+     - 0.37
+     - 3.60
+
+Limiter
 -------
 
-The clock generator, the pump switch bench and the limiter were not run at the crossings in
-this version. The first cut's clock generator gave 21.0 ns of switch on-time against 25 ns and
-a 3.2 ns main-clock edge against 3 ns at ss, 85 C, 2.5 V with the high MIM corner, and a gap of
-exactly 2.0 ns at ff, -40 C, 3.6 V. These cases are listed in ``signoff/pending``.
+The limiter's transient bench (``limiter``) and its operating-point bench (``limiter_loop``)
+meet every row at every crossing. The supply is 3.06 uA at ``ff_passives_low``, over the 3 uA
+that ``limiter_supply`` holds at tt only, because the low resistors raise its bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Level (V)
+     - Phase margin (deg)
+     - Dropout (mV)
+     - Droop (mV)
+     - Supply (uA)
+   * - ``ss_hot_low``
+     - 2.550 to 2.556
+     - 71.6
+     - 10.7
+     - 182
+     - 2.22
+   * - ``ff_cold_high``
+     - 2.550 to 2.552
+     - 57.7
+     - 8.3
+     - 183
+     - 2.29
+   * - ``ff_hot_low``
+     - 2.550 to 2.558
+     - 68.4
+     - 10.6
+     - 182
+     - 2.63
+   * - ``ss_passives_high``
+     - 2.550 to 2.553
+     - 70.3
+     - 11.4
+     - 173
+     - 2.19
+   * - ``ff_passives_low``
+     - 2.550 to 2.553
+     - 63.6
+     - 8.2
+     - 192
+     - 3.06
+
+The level is taken at 3.0 and 3.6 V, idle and at 600 uA, and the phase margin is the least of
+those four runs. The rail settles at once after a short disable at every crossing, and draws
+at most 40 nA with en low.

@@ -117,6 +117,17 @@ named.
   dropped.
 - The bias transistors of cells 2 to 4 lagged their falling drain by 0.7 V at ff_hot, because the
   gate node carries the 0.5 pF boost capacitor. They are 6 um wide.
+- In a no-load regulation run at ff_hot the bias well of the w1 cell (bwellw1) stood 0.71 V
+  under w1 at 33.90 us, the first phi1 edge after 34 us of idle, and then stayed 0.25 V under
+  w1 and gatew1 for the whole phase. While the gate is parked on the drain both devices of the
+  pair see no drive, so the pair has a dead band of a threshold. A third 3 um device (xgc),
+  gated by the cell's source and tied from the drain to the bias well, now lifts the well with
+  the drain. In regulation runs at ff_hot (no load) and tt (120 kOhm) the bias wells are no
+  longer the worst at ff_hot, where well_pdiff is set by ms3 at n2 (0.595 V, the well_forward
+  case), and at tt it reads 0.449 V, now at mbw1's gate side (gatew1 at 17.3025 us): the end of
+  the switch window lifts gatew1 0.7 V above w1 in 0.5 ns, and the pair's device that follows
+  the gate sees less than a threshold. A 10 um bias transistor in the well cells gave 0.450 V
+  at tt and 0.568 V at ff_hot and was not kept.
 - With these changes the pump delivers more. At tt the free-running output at 2.5 V and 30 uA
   (agreement bench) rose from 8.48 to 8.62 V, and the efficiency at 2.5 V and 50 uA (regulation
   bench) from 40.6 to 41.9 %, both extracted, the earlier figure from a run of commit 9eeea69
@@ -158,6 +169,11 @@ Benches
   at ff_hot the fifth burst started at 111 us in the previous version and the ripple row needs
   five. A 20 ns step cap in place of 5 ns saved 5 % of a 50 us no-load run at tt, because the
   clock edges set the steps.
+- A mismatch sample of the regulation bench is now judged for the band alone over two bursts
+  after the first, and a no-load sample ends at 90 us (150 us for the nominal runs). In no-load
+  runs at tt and ff_hot (extracted) the band figures after the second and after the last of five
+  to seven bursts are the same to 0.2 mV, and the third burst starts at 43.8 and 62.3 us. Loaded
+  samples keep 40 us, because at 120 kOhm the band still widens by about 5 mV over that run.
 - The agreement run capped its step at 0.2 ns. At 1 ns its transistor run at tt took 2.1 minutes,
   against 8.7 minutes at 0.2 ns in the sign-off run of the previous version, which shared the
   machine with more runs.
@@ -253,15 +269,27 @@ Figures are from the limiter bench (schematic) unless a run is named.
   bench run with the previous pump the spread came to 17 mV sigma, with all 60 samples between
   2.514 and 2.585 V. In the sign-off run of d0e225e the 57 measured samples lie between 2.516 and
   2.586 V. The input pair now has the largest share.
-- Every loop-mode operating point of the limiter bench fails the direct solve and dynamic gmin
-  stepping, and true gmin stepping then finds it. On the way an xhigh_po divider unit can
-  overflow (``out of range for ^``), which voids the run. A candidate with a doubled input pair
-  (13.8 mV sigma) lost one sample to this and was not kept. In the sign-off run of the revised
-  pump the same happened at ss_cold and 3.6 V and in three mismatch samples, so three limiter
-  rows read "not measured" (listed). The copies that only the transient uses are unpowered in
-  loop mode and leave floating nodes. A shunt from every node to ground (``rshunt``) removed
-  the overflow in those cases, but at 1e12, 1e13 and 1e15 Ohm it sent one or two other runs to a
-  second operating point with the rail at the battery (2.99 to 3.65 V), so it was not kept.
+- Every loop-mode operating point of the limiter bench failed the direct solve, and gmin stepping
+  then found it. On the way an xhigh_po divider unit could overflow (``out of range for ^``),
+  which voids the run, and in the sign-off run of the revised pump three limiter rows read "not
+  measured". A shunt from every node to ground (``rshunt``, 1e12 to 1e15 Ohm) sent one or two
+  other runs to a second operating point with the rail at the battery. Three causes were found.
+  The transient's unpowered copies shared the deck. The loop was broken with 1 MH and 1 F, and in
+  up to 17 of 64 runs at a corner that copy's operating point had its divider at hundreds of
+  volts, where the voltage coefficient of the poly resistor model turns the body resistance
+  negative. And the ends of each poly resistor inside the model started at 0 V, so the direct
+  solve diverged. The operating point, supply and loop gain now have a deck of their own
+  (``limiter_loop``) with powered copies only. The loop gain is taken by double injection on a
+  closed loop (a series voltage, then a shunt current at the input side), which agrees with the
+  broken loop within 0.1 degree where both converged. Node sets reach into every poly resistor,
+  the direct solve is skipped, and a divider node outside the rails sends the solve to a 300 us
+  power-up transient, after which the supply is not printed, because the source currents of
+  that solve are not the quiescent ones. In runs of the new deck at the three corners (schematic
+  limiter, 64 runs each) every run is measured, the power-up solve ran in 2 runs at ss_cold, the
+  level is 2.550 to 2.559 V, the 30 mismatch samples at 3.0 and 3.6 V lie between 2.519 and
+  2.589 V, and the phase margin is 66.8 to 82.5 degrees. A mismatch sample is judged for the
+  level alone and skips the loop gain, which takes a corner's 64 runs from about 100 to 25 s on
+  eight cores.
 - The limiter bench's free-running chain stopped at 10 ps with a time step too small at ff_hot
   and 2.5 V under uic. It now starts from an operating point.
 

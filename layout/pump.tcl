@@ -85,6 +85,7 @@ set cell_types {
                 xmb {4 1 {gate a b}}
                 xga {3 1 {bwell b gate}}
                 xgb {3 1 {bwell gate b}}
+                xgc {3 1 {bwell a b}}
             }
         }
         substrate {}

@@ -9,12 +9,13 @@ from .waveform import MeasureError
 BAND = (5.76, 6.24)        # output band, V
 STEADY_CYCLE = 8           # first clock cycle after enable that is judged
 RIPPLE_BURSTS = 3          # whole bursts after the first one that the ripple needs
+SAMPLE_BURSTS = 2          # bursts after the first one that a mismatch sample's band needs
 FINAL_WINDOW = 2e-6        # startup output mean, s
 CAPABILITY_PERIODS = 20
 
 VECTORS = {
     "startup": ["clk", "en", "vbat", "vout"] + nodes(),
-    "regulation": ["clk", "en", "phi1", "vbat", "ibat", "vout", "iload"] + nodes(),
+    "regulation": ["clk", "en", "phi1", "vbat", "ibat", "vout", "iload", "sampled"] + nodes(),
     "capability": ["clk", "iout"],
 }
 
@@ -136,14 +137,23 @@ def regulation(vectors):
     # taken from the second burst on, over whole bursts.
     pulses = waveform.rising_edges(time, vectors["phi1"], vbat / 2, 0.1 * vbat)
     starts = waveform.burst_starts(pulses[pulses > enable], waveform.period(edges))
-    if starts.size < RIPPLE_BURSTS + 2:
-        raise MeasureError(f"{starts.size} bursts after enable, need the first and {RIPPLE_BURSTS + 1} more")
+    sampled = bool(vectors["sampled"][0] > 0.5)
+    needed = SAMPLE_BURSTS if sampled else RIPPLE_BURSTS + 1
+    if starts.size < needed + 1:
+        raise MeasureError(f"{starts.size} bursts after enable, need the first and {needed} more")
     first, last = starts[1], starts[-1]
     result.figures["bursts"] = int(starts.size - 1)
 
     # OUTPUT
     result.figures["vout_min"] = -waveform.peak(time, -vout, steady, end)[0]
     result.figures["vout_max"] = waveform.peak(time, vout, steady, end)[0]
+
+    # A mismatch sample moves the trip points, which every burst repeats, so its run is
+    # judged for the band alone, over two trips.
+    if sampled:
+        result.notes.append("mismatch sample: band only")
+        return result
+
     low = -waveform.peak(time, -vout, first, last)[0]
     result.figures["ripple_pp"] = waveform.peak(time, vout, first, last)[0] - low
     trough = -waveform.peak(time, -vout, enable, first)[0]

@@ -51,6 +51,8 @@ DEVICES = (
     ("gw1b", "p", "bwellw1", "gatew1", "w1", "bwellw1"),
     ("gw2a", "p", "bwellw2", "w2", "gatew2", "bwellw2"),
     ("gw2b", "p", "bwellw2", "gatew2", "w2", "bwellw2"),
+    ("gw1c", "p", "bwellw1", "vout", "w1", "bwellw1"),
+    ("gw2c", "p", "bwellw2", "w1", "w2", "bwellw2"),
 )
 
 SWITCHES = ("ms1", "ms2", "ms3", "ms4", "msw1", "msw2")  # judged for well bias

@@ -107,7 +107,7 @@ BURST_CURRENT = 710e-6
 LOAD_CURRENT = 50e-6
 
 
-def regulation_record(burst_cycles=BURST_CYCLES):
+def regulation_record(burst_cycles=BURST_CYCLES, sampled=False):
     """Skip-mode record with a known answer.
 
     vout is a sawtooth from 5.96 V up to 6.04 V in 300 ns from each burst start and
@@ -147,6 +147,7 @@ def regulation_record(burst_cycles=BURST_CYCLES):
         "ibat": ibat,
         "vout": vout,
         "iload": np.full_like(time, LOAD_CURRENT),
+        "sampled": np.full_like(time, 1.0 if sampled else 0.0),
     }
     vectors.update(quiet_nodes(time, vectors))
     return vectors

@@ -45,6 +45,30 @@ def test_regulation_two_whole_bursts_after_the_first_fails(tmp_path, run):
     assert code != 0 and out == "" and "bursts" in err
 
 
+def test_regulation_sample_band_over_two_bursts(tmp_path, run):
+    record = helpers.regulation_record(burst_cycles=(12, 27), sampled=True)
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["bursts"] == 2
+    assert figures["vout_min"] == pytest.approx(5.90, abs=1e-6)
+    assert figures["vout_max"] == pytest.approx(6.04, abs=1e-6)
+    assert "ripple_pp" not in figures and "efficiency_pct" not in figures
+    assert "band only" in out
+
+
+def test_regulation_sample_one_burst_after_the_first_fails(tmp_path, run):
+    record = helpers.regulation_record(burst_cycles=(12,), sampled=True)
+    code, figures, out, err = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code != 0 and out == "" and "bursts" in err
+
+
+def test_regulation_without_sample_flag_fails(tmp_path, run):
+    record = helpers.regulation_record()
+    del record["sampled"]
+    code, figures, out, err = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code != 0 and out == "" and "sampled" in err
+
+
 def test_regulation_enable_droop(tmp_path, run):
     record = helpers.regulation_record()
     time = record["time"]
