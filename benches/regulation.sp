@@ -7,7 +7,7 @@ sonrise regulation from a state near the lower trip
 * A mismatch sample is judged for the band alone, which needs fewer bursts (MC_MM_SWITCH is
 * the kit's mismatch switch, 1 in a sample).
 .param sampled={MC_MM_SWITCH}
-.param tstop={rload > 1e9 ? (sampled > 0.5 ? 90u : 150u) : 40u}
+.param tstop={rload > 1e9 ? (sampled > 0.5 ? 65u : 125u) : 40u}
 vsampled sampled 0 {sampled}
 
 * SOURCES

@@ -4,7 +4,7 @@ sonrise start-up at full load from the disabled state
 
 .param rload=120k
 .param ten=2u
-.param tstop=72u   ; the slow corner is in the band about 40 us after enable, and the regulation bench covers the steady state
+.param tstop=60u   ; the slow corner is in the band 32 us after enable, and the regulation bench covers the steady state
 
 * SOURCES
 vbattery battery 0 {vdd}

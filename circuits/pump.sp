@@ -31,7 +31,7 @@ xc2 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc4 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xkeep a b c gk follow lift mid well pump_keeper
-xclamp b vbat vbat vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; holds b above vbat less a threshold during start-up
+xclamp b vbat vbat vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; lifts b toward vbat less a threshold during start-up, too weak for a phi1 fall on n3
 .ends pump_cell
 
 * FIRST CELL
@@ -40,7 +40,8 @@ xclamp b vbat vbat vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 * pull-up's own gate (bias) follows the main clock phi, so it never sees more than vbat against
 * n1, and is lifted to vbat during the switch window (swb low) so that it cannot fight the
 * pull-down. The source never rises, so the two-ahead node reaches the well through xkd with
-* its gate on n1, which also keeps xkd off while n3 is still below n1 during start-up.
+* its gate on n1. In start-up n1 falls with phi1 too, so xkd does not stay off while n3 is
+* below n1.
 .subckt pump_first a b c phi sw swb bias gate mid well vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=3.2 as=4.8 pd=21.6 ps=32.4
 xmb gate bias b well sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; pulls the gate to n1 before phi rises

@@ -248,3 +248,43 @@ netlists after the first cut was built and simulated it at ``ss_hot_low`` three 
      - degrades margin, ``divider_current`` at ff, -40 C
      - Open. Listed as ``resistor_temperature``.
      - ``signoff/pending``
+
+Review of the third pump revision
+---------------------------------
+
+The pump with its wells coupled to the nodes they follow and the well cells' bias transistors in
+wells of their own was read by a reviewer with no part in it, after it was built and drawn. The
+reviewer ran the switch and start-up benches at tt and ff_hot and scratch decks of its own on the
+extracted pump (a 400 us disable, a return from free-running at 2.5 V, the agreement conditions
+and start-up copies with cell 1's couplings moved), and found three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - w1 stays up when vout falls with the clocks parked, because mbw1 then holds gatew1 on w1
+       and nothing else discharges w1. After 400 us of disable vout is 0.20 V and w1 5.88 V, so
+       mbw1 and kw1b see 5.68 V gate to channel, and at the re-enable mbw1 reaches 7.17 V (tt)
+       and 7.43 V (ff_hot). Leaving free-running at 2.5 V, w1 stays 1.9 V above vout for about
+       24 us and kd3 sees 7.14 V.
+     - device damage after a disable or a mode change
+     - Open. No bench starts from the state that a long disable leaves, and no row judges it.
+       Listed as ``well_cell_stranded``.
+     - ``signoff/pending``
+   * - n3 falls to -1.24 V (tt) and -1.21 V (ff_hot) at every phi1 fall during start-up, until
+       vout passes about 2.1 V, and the same edge pulls well1 0.8 V under vbat. Cell 1's follow and
+       lift couplings and kd1 each pull well1 down, and kd1's gate (n1) does not hold it off.
+     - substrate injection in start-up, blocks ``well_forward_startup``
+     - Open. No row judges an n+ node below vss. The well1 part is in ``well_forward_startup`` and
+       ``well_pdiff_startup``. Listed as ``n3_below_ground_startup``.
+     - ``signoff/pending``
+   * - Free-running at 2.5 V and 30 uA, kd3 sees 5.74 V (w1 at 10.06 V against n2 at 4.32 V),
+       inside the region where reg_en may be low, and the agreement bench prints only the peak of
+       w2.
+     - device damage in the free-running mode
+     - Open. Listed as ``free_running_keeper_stress``.
+     - ``signoff/pending``

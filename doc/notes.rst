@@ -127,7 +127,10 @@ named.
   case), and at tt it reads 0.449 V, now at mbw1's gate side (gatew1 at 17.3025 us): the end of
   the switch window lifts gatew1 0.7 V above w1 in 0.5 ns, and the pair's device that follows
   the gate sees less than a threshold. A 10 um bias transistor in the well cells gave 0.450 V
-  at tt and 0.568 V at ff_hot and was not kept.
+  at tt and 0.568 V at ff_hot and was not kept. With it, an 18 fF coupling of the bias well to
+  the switch clock, which lifts the gate at the end of the window, gave 0.728 V against 0.797 V
+  in a pair of schematic runs at tt and 120 kOhm, with the worst moved to mbw2's drain side
+  (w2), and was not kept.
 - With these changes the pump delivers more. At tt the free-running output at 2.5 V and 30 uA
   (agreement bench) rose from 8.48 to 8.62 V, and the efficiency at 2.5 V and 50 uA (regulation
   bench) from 40.6 to 41.9 %, both extracted, the earlier figure from a run of commit 9eeea69
@@ -169,11 +172,21 @@ Benches
   at ff_hot the fifth burst started at 111 us in the previous version and the ripple row needs
   five. A 20 ns step cap in place of 5 ns saved 5 % of a 50 us no-load run at tt, because the
   clock edges set the steps.
+- The whole ``.ci/run`` of commit cc0ffac took 35.9 minutes on a fresh clone (``signoff/sonrise.toml``
+  28.0 minutes for its rows and 7.1 minutes for the planted faults). By the run folders' times
+  the regulation bench used 60 % of the simulation time, start-up 16 % and the limiter's
+  transient 10 %. The planted pump fault runs the agreement bench at three corners, two at a
+  time, so it alone takes about 7 minutes after the rows.
 - A mismatch sample of the regulation bench is now judged for the band alone over two bursts
-  after the first, and a no-load sample ends at 90 us (150 us for the nominal runs). In no-load
-  runs at tt and ff_hot (extracted) the band figures after the second and after the last of five
-  to seven bursts are the same to 0.2 mV, and the third burst starts at 43.8 and 62.3 us. Loaded
-  samples keep 40 us, because at 120 kOhm the band still widens by about 5 mV over that run.
+  after the first. Mismatch samples run at tt only. In the no-load runs of that sign-off run
+  the band figures after the second and after the last burst agree to 0.2 mV, and the third
+  burst of the ten samples starts at 38.9 to 53.6 us, so a no-load sample ends at 65 us. The
+  nominal no-load runs need the fifth burst, which starts at 78.6 (ss_cold), 82.9 (tt) and
+  109.5 us (ff_hot), and end at 125 us (150 us before). Loaded samples keep 40 us, because at
+  120 kOhm the band still widens by about 5 mV over that run.
+- Start-up ends at 60 us (72 us before). The slowest corner is in the band 32 us after enable,
+  and the latest worst figures of a start-up run (kb2's gate stress and cl3's junction at
+  ss_cold) fall at 54.9 and 56.8 us, in the steady state that the regulation bench also judges.
 - The agreement run capped its step at 0.2 ns. At 1 ns its transistor run at tt took 2.1 minutes,
   against 8.7 minutes at 0.2 ns in the sign-off run of the previous version, which shared the
   machine with more runs.
@@ -234,8 +247,9 @@ Comparator and divider
   rail discharged the output fell 480 mV at ss_cold and 50 uA before the first burst.
 - At ff_hot start-up n2 fell to -0.96 V when phi2 fell, because the output still near 0 V had
   drained the chain, and n1 against n2 gave 5.54 V of gate stress on ka2 and the switch. An nfet
-  clamp from vbat on n1, n2 and n3 holds them above vbat less a threshold, and the stress came to
-  5.08 V.
+  clamp from vbat on n1, n2 and n3 lifts them toward vbat less a threshold, and the stress came to
+  5.08 V. The 2 um clamp cannot hold n3 through a 0.4 ns phi1 fall, which needs tens of mA, and
+  n3 still falls to -1.2 V in start-up (listed as ``n3_below_ground_startup``).
 
 Clock swing limiter
 -------------------

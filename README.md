@@ -144,8 +144,15 @@ vbat plus five clock swings, near 16 V, a hand estimate that was not simulated.
 ## Notes for integration
 
 - The regulation loop is hysteretic with no linear feedback amplifier, so no stability row applies
-  to it. The limiter has a loop, and its phase margin is a row of the limiter bench (idle and at
-  600 uA of clock load, three corners).
+  to it. The limiter has a loop, and its phase margin is a row of the limiter's operating-point
+  bench (`limiter_loop`, idle and at 600 uA of clock load, three corners).
+- Do not leave the pump disabled while vout is pulled far below 6 V. With the clocks parked
+  nothing discharges the first well cell's output (w1), so after a long disable its 5 V devices
+  see up to 5.7 V gate to channel, and about 7.2 V at the next enable. The same holds for
+  about 24 us after leaving free-running (reg_en low). These cases come from scratch runs of
+  the design review and are listed in `signoff/pending` as `well_cell_stranded`.
+- Free-running at 2.5 V and 30 uA, a keeper in the third cell (kd3) sees 5.74 V, so reg_en low
+  is not safe inside the region given above either (`free_running_keeper_stress`).
 - The comparator wakes in 41 to 93 ns (comparison bench of the sign-off run, schematic) and the clock generator skips
   the first two cycles after enable, so the first burst follows en by about 200 ns.
 - The limiter's rail capacitor (150 pF) keeps its charge through a short disable, so a re-enable
