@@ -174,14 +174,23 @@ proc place {cell x y} {
 # gets a cell of its own. The probes read back the diffusion, the source and drain stripes
 # and the lower gate contacts, in the cell's coordinates.
 
-proc device_cell {kind width fingers} {
-    global device gate_length editing
-    set name [string map {. p} "sonrise_${kind}_w${width}_nf${fingers}"]
-    if {[info exists device($name)]} {
-        return $name
+# Opens a new cell for drawing, or says that the named cache already holds it.
+proc open_cell {cache name} {
+    upvar #0 $cache drawn
+    if {[info exists drawn($name)]} {
+        return 0
     }
     load $name
     box values 0 0 0 0
+    return 1
+}
+
+proc device_cell {kind width fingers} {
+    global device gate_length editing
+    set name [string map {. p} "sonrise_${kind}_w${width}_nf${fingers}"]
+    if {![open_cell device $name]} {
+        return $name
+    }
     set generator sky130::sky130_fd_pr__${kind}_g5v0d10v5
     set parameters [dict merge [${generator}_defaults] \
         [list w $width l $gate_length nf $fingers guard 0]]
@@ -216,11 +225,9 @@ proc device_cell {kind width fingers} {
 proc ring_cell {kind width height} {
     global ring editing
     set name [string map {. p} "sonrise_ring_${kind}_[grid $width]x[grid $height]"]
-    if {[info exists ring($name)]} {
+    if {![open_cell ring $name]} {
         return $name
     }
-    load $name
-    box values 0 0 0 0
     if {$kind eq "n"} {
         set types {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell
             guard_sub_type nwell guard_sub_surround 0.33 sub_surround 0.33}
@@ -247,11 +254,9 @@ proc ring_cell {kind width height} {
 proc mim_cell {width length units} {
     global mim editing
     set name [string map {. p} "sonrise_mim_${width}x${length}_$units"]
-    if {[info exists mim($name)]} {
+    if {![open_cell mim $name]} {
         return $name
     }
-    load $name
-    box values 0 0 0 0
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
         [list w $width l $length ny $units]]
     lassign [cell_bbox] x1 y1 x2 y2
