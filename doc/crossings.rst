@@ -148,10 +148,11 @@ Runts, parking errors, hold cycles (2), pulse width and the sweep are met at eve
 Pump switch
 -----------
 
-The switch bench runs free into 6.0 V from the schematic switch cell. Its two open rows at the
-sign-off corners are open at the crossings too. The on-resistance is 969 Ohm at ``ss_hot_low``
-against 750 Ohm, and a switch terminal stands up to 0.99 V above its well at ``ff_cold_high``
-(``switch_well_free_running``, 0.3 V). Gate drive stays at or under 4.51 V.
+The switch bench runs the whole circuit free into 6.0 V, with the pump from its extraction. Its
+two open rows at the sign-off corners are open at the crossings too. The on-resistance is
+974 Ohm at ``ss_hot_low`` against 750 Ohm, and a switch terminal stands up to 1.04 V above its
+well at ``ff_cold_high`` (``switch_well_free_running``, 0.3 V). Gate drive stays at or under
+4.54 V.
 
 .. list-table::
    :header-rows: 1
@@ -161,25 +162,25 @@ against 750 Ohm, and a switch terminal stands up to 0.99 V above its well at ``f
      - Terminal above well (V)
      - Gate drive (V)
    * - ``ss_hot_low``
-     - 969
-     - -0.17
+     - 974
+     - -0.13
      - 2.92
    * - ``ff_cold_high``
-     - 242
-     - 0.99
-     - 4.51
+     - 230
+     - 1.04
+     - 4.54
    * - ``ff_hot_low``
-     - 677
-     - -0.19
-     - 2.94
+     - 679
+     - -0.16
+     - 2.95
    * - ``ss_passives_high``
-     - 554
-     - 0.41
-     - 3.78
+     - 570
+     - 0.40
+     - 3.77
    * - ``ff_passives_low``
-     - 434
-     - 0.37
-     - 3.60
+     - 423
+     - 0.42
+     - 3.61
 
 Limiter
 -------
@@ -212,20 +213,20 @@ that ``limiter_supply`` holds at tt only, because the low resistors raise its bi
    * - ``ff_hot_low``
      - 2.550 to 2.558
      - 68.4
-     - 10.6
+     - 10.9
      - 182
      - 2.63
    * - ``ss_passives_high``
      - 2.550 to 2.553
      - 70.3
      - 11.4
-     - 173
+     - 174
      - 2.19
    * - ``ff_passives_low``
      - 2.550 to 2.553
      - 63.6
-     - 8.2
-     - 192
+     - 8.4
+     - 190
      - 3.06
 
 The level is taken at 3.0 and 3.6 V, idle and at 600 uA, and the phase margin is the least of

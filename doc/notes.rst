@@ -122,15 +122,17 @@ named.
   w1 and gatew1 for the whole phase. While the gate is parked on the drain both devices of the
   pair see no drive, so the pair has a dead band of a threshold. A third 3 um device (xgc),
   gated by the cell's source and tied from the drain to the bias well, now lifts the well with
-  the drain. In regulation runs at ff_hot (no load) and tt (120 kOhm) the bias wells are no
-  longer the worst at ff_hot, where well_pdiff is set by ms3 at n2 (0.595 V, the well_forward
-  case), and at tt it reads 0.449 V, now at mbw1's gate side (gatew1 at 17.3025 us): the end of
-  the switch window lifts gatew1 0.7 V above w1 in 0.5 ns, and the pair's device that follows
-  the gate sees less than a threshold. A 10 um bias transistor in the well cells gave 0.450 V
-  at tt and 0.568 V at ff_hot and was not kept. With it, an 18 fF coupling of the bias well to
-  the switch clock, which lifts the gate at the end of the window, gave 0.728 V against 0.797 V
-  in a pair of schematic runs at tt and 120 kOhm, with the worst moved to mbw2's drain side
-  (w2), and was not kept.
+  the drain. In the sign-off run of 49bc5ca the bias wells read 0.42 to 0.50 V, and at ff_hot
+  with no load well_pdiff is set by ms3 at n2 (0.595 V, the well_forward case). Two cases
+  remain. xgc also lets the bias well down with a falling drain faster than the gate follows
+  (mbw2 at gatew2, 0.449 V at 27.104 us at tt and 120 kOhm, when phi2's fall takes w2 down by
+  1.7 V in 1 ns). And the end of the switch window lifts the gate 0.7 V above the drain in
+  0.5 ns, where the pair's device that follows the gate sees less than a threshold (mbw1 at
+  gatew1, 0.46 to 0.48 V at ss_cold). A 10 um bias transistor in the well cells moved tt's worst
+  to the second case (0.450 V at 17.3025 us) and gave 0.568 V at ff_hot, and was not kept. With
+  it, an 18 fF coupling of the bias well to the switch clock, which lifts the gate at the end of
+  the window, gave 0.728 V against 0.797 V in a pair of schematic runs at tt and 120 kOhm, with
+  the worst moved to mbw2's drain side (w2), and was not kept.
 - With these changes the pump delivers more. At tt the free-running output at 2.5 V and 30 uA
   (agreement bench) rose from 8.48 to 8.62 V, and the efficiency at 2.5 V and 50 uA (regulation
   bench) from 40.6 to 41.9 %, both extracted, the earlier figure from a run of commit 9eeea69
@@ -187,6 +189,9 @@ Benches
 - Start-up ends at 60 us (72 us before). The slowest corner is in the band 32 us after enable,
   and the latest worst figures of a start-up run (kb2's gate stress and cl3's junction at
   ss_cold) fall at 54.9 and 56.8 us, in the steady state that the regulation bench also judges.
+- With these shorter runs the whole ``.ci/run`` of commit 49bc5ca took 29.6 minutes on a fresh
+  clone (``signoff/sonrise.toml`` 21.8 minutes for its rows and 7.1 minutes for the planted
+  faults), with the same eight rows open as before.
 - The agreement run capped its step at 0.2 ns. At 1 ns its transistor run at tt took 2.1 minutes,
   against 8.7 minutes at 0.2 ns in the sign-off run of the previous version, which shared the
   machine with more runs.
