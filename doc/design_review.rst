@@ -57,8 +57,10 @@ First review
    * - A 40 us no-load regulation run holds about one burst at ff_hot, so its figures come from the
        initial state.
      - false pass
-     - No-load runs last 150 us, and the measurement fails when it sees fewer than two bursts.
-     - ``tests/test_pump.py`` (a one-burst record must fail), ``regulation``
+     - Nominal no-load runs last 125 us and need the first burst and four more, and a mismatch
+       sample (65 us) needs the first and two more, judged for the band alone. The measurement
+       fails when it sees fewer.
+     - ``tests/test_pump.py`` (records with too few bursts must fail), ``regulation``
    * - Breakdown figures in the budget were those of the tt corner only.
      - degrades margin
      - Budget corrected. The w2 peak is held to 13.5 V, under the 14.9 V n-well breakdown at ss.

@@ -191,7 +191,8 @@ Benches
   ss_cold) fall at 54.9 and 56.8 us, in the steady state that the regulation bench also judges.
 - With these shorter runs the whole ``.ci/run`` of commit 49bc5ca took 29.6 minutes on a fresh
   clone (``signoff/sonrise.toml`` 21.8 minutes for its rows and 7.1 minutes for the planted
-  faults), with the same eight rows open as before.
+  faults), with the same eight rows open as before. The run of cb1e13c took 28.9 minutes and
+  gave the same table.
 - The agreement run capped its step at 0.2 ns. At 1 ns its transistor run at tt took 2.1 minutes,
   against 8.7 minutes at 0.2 ns in the sign-off run of the previous version, which shared the
   machine with more runs.

@@ -30,10 +30,10 @@ simulated from its extraction in every bench.
 
 ## Results
 
-The figures come from one `signoff run signoff/sonrise.toml` of commit 49bc5ca on a fresh clone,
-inside a whole `.ci/run` that took 29.6 minutes on eight cores, and the table is that run's
-`spec/table.md`. The later commit 8d7e50a restructures the layout script without changing the
-drawn pump (same area, DRC and LVS pass). In every bench the pump chain is simulated from its
+The figures come from one `signoff run signoff/sonrise.toml` of commit cb1e13c on a fresh clone,
+inside a whole `.ci/run` that took 28.9 minutes on eight cores, and the table is that run's
+`spec/table.md`. The plots were drawn from the run of 49bc5ca, whose table is the same. Later
+commits change no circuit. In every bench the pump chain is simulated from its
 extraction (Magic, capacitance only), and the limiter, clock generator, comparator and divider
 from their schematics with junction areas. signoff labels every row "on the schematic", because
 the top level is not drawn.
