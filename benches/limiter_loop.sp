@@ -23,6 +23,8 @@ vclock clock_battery 0 {vdd}
 xclock clock_battery vclk 0 0 en 0 0 phi1 phi2 phi1s phi2s sw1 clockgen
 * The clock load drawn from the rail, 0 (idle) or 600 uA (the mean of a free-running pump)
 iclosed vclk 0 {iload}
+* Node sets reach into every poly resistor, whose ends inside the model would otherwise start at
+* 0 V and send the first solve far off.
 .nodeset v(vclk)=2.55 v(xlimiter.fb)=0.6 v(xlimiter.xcore.gate)={vdd-0.75} v(xlimiter.xcore.pbias)={vdd-1.1}
 .nodeset v(xlimiter.xcore.tail)=1.5 v(xlimiter.xcore.dfb)=0.6 v(xlimiter.xcore.dref)=0.6 v(xlimiter.xcore.mirror)={vdd-0.8} v(xlimiter.xcore.sense_supply)={vdd-0.02}
 .nodeset v(xlimiter.xcore.low)=0.7 v(xlimiter.xcore.low_diode)=0.6 v(xlimiter.xcore.supply)={vdd} v(xlimiter.xcore.hold1)={vdd} v(xlimiter.xcore.hold2)={vdd} v(xlimiter.xcore.hold3)={vdd}
@@ -57,12 +59,9 @@ iload loop_vclk 0 {iload}
 .nodeset v(xloop.xrd9.x0.t1)={2.55*9/17} v(xloop.xrd9.x0.t2)={2.55*8/17} v(xloop.xrd10.x0.t1)={2.55*8/17} v(xloop.xrd10.x0.t2)={2.55*7/17} v(xloop.xrd11.x0.t1)={2.55*7/17} v(xloop.xrd11.x0.t2)={2.55*6/17} v(xloop.xrd12.x0.t1)={2.55*6/17} v(xloop.xrd12.x0.t2)={2.55*5/17} v(xloop.xrd13.x0.t1)={2.55*5/17} v(xloop.xrd13.x0.t2)={2.55*4/17} v(xloop.xrd14.x0.t1)={2.55*4/17} v(xloop.xrd14.x0.t2)={2.55*3/17} v(xloop.xrd15.x0.t1)={2.55*3/17} v(xloop.xrd15.x0.t2)={2.55*2/17} v(xloop.xrd16.x0.t1)={2.55*2/17} v(xloop.xrd16.x0.t2)={2.55*1/17} v(xloop.xrd17.x0.t1)={2.55*1/17} v(xloop.xrd17.x0.t2)={2.55*0/17}
 .nodeset v(xloop.xrb1.x0.t1)={vdd-1.1} v(xloop.xrb1.x0.t2)={(vdd-1.1)*2/3} v(xloop.xrb2.x0.t1)={(vdd-1.1)*2/3} v(xloop.xrb2.x0.t2)={(vdd-1.1)/3} v(xloop.xrb3.x0.t1)={(vdd-1.1)/3} v(xloop.xrb3.x0.t2)=0 v(xloop.xpull_r.x0.t1)=0 v(xloop.xpull_r.x0.t2)=0
 
+* The direct solve diverged from these node sets (an xhigh_po body overflowed), so gmin
+* stepping starts at once.
 .option noopiter
-
-* Node sets reach into every poly resistor, whose ends inside the model would otherwise start at
-* 0 V. Where the direct solve gave up, gmin stepping could end on a solution that no supply ramp
-* reaches, with a divider node hundreds of volts from its ends, where the voltage coefficient of
-* the poly resistor model makes its resistance negative.
 
 .save v(sampled) v(vbat) v(loop_vbat) v(xlimiter.fb) v(vclk) i(vlimiter) v(loop_vclk) v(loop_fb) i(vbreak)
 
