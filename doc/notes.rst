@@ -334,8 +334,8 @@ Clock generator
 - Crossings run once outside CI (ss at 85 C and 2.5 V with the high MIM corner) give 21 ns of switch
   on-time against 25 ns and a 3.2 ns main-clock edge against 3 ns. ff at -40 C and 3.6 V gives a gap
   of exactly 2.0 ns. These are listed.
-- In the crossings of this version (``make crossings``, schematic clock generator with the
-  extracted pump as its load) every edge and the switch on-time are met, but the gap at ff,
+- In the crossings of this version (``make crossings``, clock bench, schematic clock generator
+  into MIM units that stand for the pump) every edge and the switch on-time are met, but the gap at ff,
   -40 C, 3.6 V with the high MIM corner is 1.95 ns against 2 ns. The gap is the rise of a sense
   node into a MIM load, which the fast, cold devices at 3.6 V charge quickest. Weakening that
   pull-up would also cut the switch on-time at ss, 85 C, 2.5 V, which is 25.03 ns against 25 ns,
