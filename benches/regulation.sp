@@ -39,6 +39,6 @@ rload load 0 {rload}
 set num_threads=1
 run
 source benches/probes.inc
-write regulation.raw time clk en vbat ibat vout iload sampled phi1 phi2 phi1s phi2s sw1 n1 n2 n3 w1 w2 well1 well2 well3 well4 wellw1 wellw2 bwellw1 bwellw2 gate1 gate2 gate3 gate4 gatew1 gatew2 bias1 mid1 mid2 mid3 mid4
+write regulation.raw time $probes sampled
 .endc
 .end

@@ -31,7 +31,7 @@ xcap4 plate 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 
 .save v(vbat) v(vout) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) i(vcap) i(vhold)
 .save v(xdut.xpump.gate1) v(xdut.xpump.gate2) v(xdut.xpump.gate3) v(xdut.xpump.gate4)
-.save v(xdut.xpump.well1) v(xdut.xpump.well2) v(xdut.xpump.well3) v(xdut.xpump.well4)
+.save v(xdut.xpump.w1) v(xdut.xpump.w2)
 
 .tran 2n 6u uic
 
@@ -83,10 +83,10 @@ echo "ron_max_ohm = $&ron_max"
 
 * WELL MARGIN AND TURN-ON STRESS, LAST 3 US
 let late = time ge 3u
-let forward1 = max(v(vbat), v(xdut.xpump.n1)) - v(xdut.xpump.well1)
-let forward2 = max(v(xdut.xpump.n1), v(xdut.xpump.n2)) - v(xdut.xpump.well2)
-let forward3 = max(v(xdut.xpump.n2), v(xdut.xpump.n3)) - v(xdut.xpump.well3)
-let forward4 = max(v(xdut.xpump.n3), v(vout)) - v(xdut.xpump.well4)
+let forward1 = max(v(vbat), v(xdut.xpump.n1)) - v(xdut.xpump.n3)
+let forward2 = max(v(xdut.xpump.n1), v(xdut.xpump.n2)) - v(xdut.xpump.w1)
+let forward3 = max(v(xdut.xpump.n2), v(xdut.xpump.n3)) - v(xdut.xpump.w2)
+let forward4 = max(v(xdut.xpump.n3), v(vout)) - v(xdut.xpump.w2)
 let forward = vecmax(late * max(max(forward1, forward2), max(forward3, forward4)) - 100 * (1 - late))
 echo "well_forward_free = $&forward"
 let turnon2 = max(v(xdut.xpump.n1), v(xdut.xpump.n2)) - v(xdut.xpump.gate2)
