@@ -50,31 +50,48 @@ xc4 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 * peak of w2.
 .subckt pump_well a b phi phis bg gate well vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF against a 20 fF gate
+xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; lifts the gate with the drain's 0.4 ns rise, or the switch conducts back
+xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF, four times the gate node, and light for xmb to lift
 xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=10 l=10     ; 0.2 pF, about the well node's own, so the cell steps by about one loaded stage gain at ss_cold
 .ends pump_well
 
 * WELL HOLD
 * The well cells' well holds the peak of w2. xhold joins it to w2 only inside the phi1 switch
-* window, when w2 stands at its peak, because the edges of w2 are faster than any device can
-* follow. Outside the window xpark ties the hold gate to the well.
-.subckt pump_hold w2 phis well gate vss
+* window, when w2 stands at its peak, and xpark ties the hold gate back to the well in every phi2
+* window, when gatew2 is boosted low. The edges of w2 are faster than any device can follow, so
+* xtrack couples the well to w2 and moves it by about a third of each step. A first step after a
+* park, taller than the held one because the clock rail sags in a burst, then overshoots the
+* well by two thirds of the difference only, while gatew2, which trails the fall of w2, stays
+* under the well.
+.subckt pump_hold w2 phis park well gate
 xhold well gate w2 well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpark gate w2 well well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark gate park well well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch gate phis sky130_fd_pr__cap_mim_m3_1 w=6 l=6   ; 72 fF, the gate falls by most of the switch clock's swing
-xanchor well vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; 0.29 pF, so w1's 2 V fall drags the well down by 0.1 V, not 0.8 V
+xtrack well w2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF, about half the well's own capacitance
 .ends pump_hold
 
-* BLEED
-* A node that the chain can only charge is let down to the node below it once it stands more
-* than four thresholds above, more than it ever does while pumping. The held well is let down
-* to w2 the same way.
-.subckt pump_bleed high low well t1 t2 t3
+* RELEASE
+* Lets the held well down to w2 once it stands more than four thresholds above, which only a
+* collapsing chain causes, because the well never exceeds w2 by more than one well swing while
+* pumping.
+.subckt pump_release high low well t1 t2 t3
 xd1 high t1 t1 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2 t1 t2 t2 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd3 t2 t3 t3 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4 t3 low low well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pump_release
+
+* BLEED
+* A well cell's output can only be charged by the chain. Six diodes let it down to the node
+* below once it stands more than six thresholds above. While pumping, w1 stands at most one well
+* swing and one clock swing above n3, and w2 two well swings above w1, about 4.3 V at ff_hot.
+.subckt pump_bleed high low well t1 t2 t3 t4 t5
+xd1 high t1 t1 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2 t1 t2 t2 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3 t2 t3 t3 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4 t3 t4 t4 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5 t4 t5 t5 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd6 t5 low low well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pump_bleed
 
 * CHAIN
@@ -87,8 +104,8 @@ xcell3 n2 n3 phi1 phi2s n2 gate3 w2 vbat vss pump_cell
 xcell4 n3 vout phi1s n3 gate4 w2 vss pump_output
 xwell1 n3 w1 phi2 phi1s n3 gatew1 wellw vss pump_well
 xwell2 w1 w2 phi1 phi2s w1 gatew2 wellw vss pump_well
-xhold w2 phi1s wellw gateh vss pump_hold
-xrelease wellw w2 wellw r1 r2 r3 pump_bleed
-xbleed1 w1 n3 wellw b1t1 b1t2 b1t3 pump_bleed
-xbleed2 w2 w1 wellw b2t1 b2t2 b2t3 pump_bleed
+xhold w2 phi1s gatew2 wellw gateh pump_hold
+xrelease wellw w2 wellw r1 r2 r3 pump_release
+xbleed1 w1 n3 wellw b1t1 b1t2 b1t3 b1t4 b1t5 pump_bleed
+xbleed2 w2 w1 wellw b2t1 b2t2 b2t3 b2t4 b2t5 pump_bleed
 .ends pump

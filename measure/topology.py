@@ -28,7 +28,7 @@ DEVICES = (
 
     # WELL HOLD AND BLEEDS
     ("hold", "p", "wellw", "gateh", "w2", "wellw"),
-    ("park", "p", "gateh", "w2", "wellw", "wellw"),
+    ("park", "p", "gateh", "gatew2", "wellw", "wellw"),
     ("r1d1", "p", "wellw", "r1", "r1", "wellw"),
     ("r1d2", "p", "r1", "r2", "r2", "wellw"),
     ("r1d3", "p", "r2", "r3", "r3", "wellw"),
@@ -36,11 +36,15 @@ DEVICES = (
     ("b1d1", "p", "w1", "b1t1", "b1t1", "wellw"),
     ("b1d2", "p", "b1t1", "b1t2", "b1t2", "wellw"),
     ("b1d3", "p", "b1t2", "b1t3", "b1t3", "wellw"),
-    ("b1d4", "p", "b1t3", "n3", "n3", "wellw"),
+    ("b1d4", "p", "b1t3", "b1t4", "b1t4", "wellw"),
+    ("b1d5", "p", "b1t4", "b1t5", "b1t5", "wellw"),
+    ("b1d6", "p", "b1t5", "n3", "n3", "wellw"),
     ("b2d1", "p", "w2", "b2t1", "b2t1", "wellw"),
     ("b2d2", "p", "b2t1", "b2t2", "b2t2", "wellw"),
     ("b2d3", "p", "b2t2", "b2t3", "b2t3", "wellw"),
-    ("b2d4", "p", "b2t3", "w1", "w1", "wellw"),
+    ("b2d4", "p", "b2t3", "b2t4", "b2t4", "wellw"),
+    ("b2d5", "p", "b2t4", "b2t5", "b2t5", "wellw"),
+    ("b2d6", "p", "b2t5", "w1", "w1", "wellw"),
 )
 
 SWITCHES = ("ms1", "ms2", "ms3", "ms4", "msw1", "msw2")  # judged for well bias
