@@ -30,6 +30,8 @@ class Result:
 def node(vectors, name):
     if name == "0":
         return np.zeros_like(vectors["time"])
+    if name not in vectors:
+        raise MeasureError(f"no vector {name} in the record")
     return vectors[name]
 
 

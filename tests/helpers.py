@@ -11,15 +11,17 @@ VBAT = 3.0
 CLOCK_DELAY = 50e-9
 ENABLE_DELAY = 200e-9
 
-# Static levels of the pump nodes. Every well sits above its switch except in the
-# well cells, whose drain is the well itself, so the quiet forward bias is 0 V.
+# Static levels of the pump nodes. No terminal stands above its well. The nearest switch
+# terminal is 0.3 V under its well (w2 in wellw), and the hold device's drain is the well
+# itself, so the quiet p+ forward bias is 0 V. The bleed and release taps divide their span
+# in equal steps.
 QUIET = {
-    "vbat": VBAT, "n1": 4.0, "n2": 5.0, "n3": 6.3, "w1": 6.2, "w2": 6.4,
-    "well1": 6.5, "well2": 6.5, "well3": 6.5, "well4": 6.5, "wellw1": 6.2, "wellw2": 6.4,
-    "bwellw1": 6.2, "bwellw2": 6.4,
+    "vbat": VBAT, "n1": 4.0, "n2": 5.0, "n3": 6.3, "w1": 6.5, "w2": 7.0, "wellw": 7.3,
     "gate1": 3.0, "gate2": 3.0, "gate3": 3.0, "gate4": 3.0, "gatew1": 3.0, "gatew2": 3.0,
-    "mid1": 5.5, "mid2": 5.5, "mid3": 5.5, "mid4": 5.5,
-    "bias1": 3.0, "sw1": 3.0, "phi1": 0.0, "phi2s": 3.0,
+    "gateh": 7.3, "bias1": 3.0, "limbias": 0.8, "sw1": 3.0, "phi1": 0.0, "phi2s": 3.0,
+    "r1": 7.225, "r2": 7.15, "r3": 7.075,
+    "b1t1": 6.45, "b1t2": 6.4, "b1t3": 6.35,
+    "b2t1": 6.875, "b2t2": 6.75, "b2t3": 6.625,
 }
 
 

@@ -52,10 +52,10 @@ def test_bad_rawfile_prints_no_figure(tmp_path, kind):
 
 def test_missing_vector_prints_no_figure(tmp_path):
     record = helpers.regulation_record()
-    del record["mid3"]
+    del record["gateh"]
     path = helpers.write_raw(tmp_path / "regulation.raw", record)
     result = measure("regulation", str(path))
-    assert result.returncode != 0 and result.stdout == "" and "mid3" in result.stderr
+    assert result.returncode != 0 and result.stdout == "" and "gateh" in result.stderr
 
 
 def test_unknown_bench():

@@ -25,12 +25,16 @@ def test_regulation_known_record(tmp_path, run):
 def test_regulation_quiet_stress(tmp_path, run):
     code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", helpers.regulation_record()))
     assert code == 0
-    assert figures["well_forward_max"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["stress_vgs_max"] == pytest.approx(3.4)
-    assert figures["stress_vds_max"] == pytest.approx(3.4)
+    assert figures["well_forward_max"] == pytest.approx(-0.3)
+    assert figures["pdiff_forward_max"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["stress_vgs_max"] == pytest.approx(4.0)
+    assert figures["stress_vds_max"] == pytest.approx(4.0)
     assert figures["stress_junction_max"] == pytest.approx(6.3)  # clamp on n3 over the substrate
-    assert figures["w2_peak"] == pytest.approx(6.4)
-    assert "worst stress_vgs_max: msw2" in out
+    assert figures["w2_peak"] == pytest.approx(7.0)
+    assert "worst well_forward_max: msw2 at w2" in out
+    assert "worst stress_vgs_max: msw2 " in out
+    assert "worst stress_vds_max: mbw2 " in out
+    assert "worst stress_junction_max: cl3 " in out
 
 
 def test_regulation_one_burst_fails(tmp_path, run):
@@ -97,17 +101,18 @@ def test_regulation_too_few_cycles_fails(tmp_path, run):
 
 # WELL FORWARD BIAS
 
-@pytest.mark.parametrize("drain_forward, source_forward, worst", [
-    (0.25, 0.40, "ms4 at n3"),
+@pytest.mark.parametrize("first_forward, second_forward, worst", [
+    (0.25, 0.40, "ms3 at n3"),
     (0.40, 0.25, "ms1 at n1"),
 ])
-def test_well_forward_worst(tmp_path, run, drain_forward, source_forward, worst):
+def test_well_forward_worst(tmp_path, run, first_forward, second_forward, worst):
     record = helpers.regulation_record()
     time = record["time"]
 
-    # ms1 drain n1 above well1, then ms4 source n3 above well4 (vout stays lower)
-    record["well1"] = dip(record["well1"], time, 2.0e-6, 20e-9, 4.0 - drain_forward)
-    record["well4"] = dip(record["well4"], time, 4.0e-6, 20e-9, 6.3 - source_forward)
+    # ms1 drain n1 above its well n3, then ms3 drain n3 above its well w2 (ms4's source n3
+    # ties with it later in the table, and vout stays lower)
+    record["n3"] = dip(record["n3"], time, 2.0e-6, 20e-9, 4.0 - first_forward)
+    record["w2"] = dip(record["w2"], time, 4.0e-6, 20e-9, 6.3 - second_forward)
 
     code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
     assert code == 0
@@ -118,8 +123,8 @@ def test_well_forward_worst(tmp_path, run, drain_forward, source_forward, worst)
 def test_well_forward_ignores_early_cycles(tmp_path, run):
     record = helpers.regulation_record()
     time = record["time"]
-    record["well2"] = dip(record["well2"], time, STEADY - 3 * PERIOD, 20e-9, 4.0)
-    record["well1"] = dip(record["well1"], time, 2.0e-6, 20e-9, 3.75)
+    record["w1"] = dip(record["w1"], time, STEADY - 3 * PERIOD, 20e-9, 4.0)
+    record["n3"] = dip(record["n3"], time, 2.0e-6, 20e-9, 3.75)
     code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
     assert code == 0
     assert figures["well_forward_max"] == pytest.approx(0.25, abs=1e-9)
@@ -129,8 +134,8 @@ def test_well_forward_ignores_early_cycles(tmp_path, run):
 # P+ DIFFUSIONS IN FLOATING WELLS
 
 WELL_PAIR = (
-    ("pa", "p", "da", "ga", "sa", "well3"),
-    ("pb", "p", "db", "gb", "sb", "well2"),
+    ("pa", "p", "da", "ga", "sa", "w2"),
+    ("pb", "p", "db", "gb", "sb", "w1"),
     ("pn", "n", "dn", "gn", "sn", "0"),
     ("pv", "p", "dv", "gv", "sv", "vbat"),
 )
@@ -140,12 +145,12 @@ WELL_PAIR = (
 def test_pdiff_forward_worst_in_both_orders(first, second, worst):
     time = np.linspace(0, 100e-9, 101)
     flat = lambda level: np.full_like(time, level)
-    vectors = {"time": time, "well3": flat(6.0), "well2": flat(6.0), "vbat": flat(3.0)}
+    vectors = {"time": time, "w2": flat(6.0), "w1": flat(6.0), "vbat": flat(3.0)}
     vectors.update({name: flat(5.0) for name in ("da", "sa", "db", "sb", "dn", "sn", "dv", "sv")})
     vectors["sa"] = dip(vectors["sa"], time, 20e-9, 5e-9, 6.0 + first)     # source of pa
     vectors["db"] = dip(vectors["db"], time, 60e-9, 5e-9, 6.0 + second)    # drain of pb
     vectors["dn"] = flat(9.0)                                              # n device, no well
-    vectors["sv"] = flat(8.0)                                              # well on vbat, not floating
+    vectors["sv"] = flat(8.0)                                              # well on vbat, not the chain's
     value, device, terminal, _ = pump.pdiff_forward(vectors, 0.0, 100e-9, devices=WELL_PAIR)
     assert value == pytest.approx(max(first, second))
     assert (device, terminal) == worst
@@ -153,12 +158,12 @@ def test_pdiff_forward_worst_in_both_orders(first, second, worst):
 
 def test_pdiff_forward_counts_every_p_device(tmp_path, run):
     record = helpers.regulation_record()
-    record["mid3"] = dip(record["mid3"], record["time"], 2.0e-6, 20e-9, 6.5 + 0.35)
+    record["gateh"] = dip(record["gateh"], record["time"], 2.0e-6, 20e-9, 7.3 + 0.35)
     code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
     assert code == 0
     assert figures["pdiff_forward_max"] == pytest.approx(0.35, abs=1e-9)
-    assert figures["well_forward_max"] == pytest.approx(0.0, abs=1e-9)
-    assert "worst pdiff_forward_max: ka3 at mid3" in out
+    assert figures["well_forward_max"] == pytest.approx(-0.3)
+    assert "worst pdiff_forward_max: park at gateh" in out
 
 
 # DEVICE STRESS
@@ -266,10 +271,10 @@ def test_startup_already_in_band(tmp_path, run):
 
 def test_startup_ignores_early_forward_bias(tmp_path, run):
     record = helpers.startup_record(exponential)
-    record["well3"] = dip(record["well3"], record["time"], STEADY - 2 * PERIOD, 20e-9, 4.0)
+    record["w2"] = dip(record["w2"], record["time"], STEADY - 2 * PERIOD, 20e-9, 4.0)
     code, figures, _, _ = run("startup", write_raw(tmp_path / "s.raw", record))
     assert code == 0
-    assert figures["well_forward_max"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["well_forward_max"] == pytest.approx(-0.3)
 
 
 # CAPABILITY
@@ -287,15 +292,13 @@ def test_capability_too_short_fails(tmp_path, run):
 
 # WELL AGAINST THE NODE TWO AHEAD
 
-@pytest.mark.parametrize("low_first, low_second, worst", [(0.6, 0.2, "well1"), (0.2, 0.6, "well3")])
+@pytest.mark.parametrize("low_first, low_second, worst", [(0.6, 0.2, "wa"), (0.2, 0.6, "wb")])
 def test_well_below_ahead_worst_in_both_orders(low_first, low_second, worst):
     time = np.linspace(0, 1e-6, 101)
-    vectors = {"time": time}
-    for well, ahead in (("well1", "n3"), ("well3", "w1")):
-        vectors[ahead] = np.full_like(time, 6.0)
-    vectors["well1"] = 6.0 - low_first * (time >= 0.5e-6) * 2      # below for half the window
-    vectors["well3"] = 6.0 - low_second * (time >= 0.5e-6) * 2
-    pairs = (("well1", "n3"), ("well3", "w1"))
+    vectors = {"time": time, "n3": np.full_like(time, 6.0), "w1": np.full_like(time, 6.0)}
+    vectors["wa"] = 6.0 - low_first * (time >= 0.5e-6) * 2      # below for half the window
+    vectors["wb"] = 6.0 - low_second * (time >= 0.5e-6) * 2
+    pairs = (("wa", "n3"), ("wb", "w1"))
     value, name = pump.well_below_ahead(vectors, 0.0, 1e-6, pairs=pairs)
     assert name == worst
     assert value == pytest.approx(max(low_first, low_second), rel=0.03)
@@ -303,6 +306,15 @@ def test_well_below_ahead_worst_in_both_orders(low_first, low_second, worst):
 
 def test_well_above_ahead_is_negative():
     time = np.linspace(0, 1e-6, 11)
-    vectors = {"time": time, "n3": np.full_like(time, 6.0), "well1": np.full_like(time, 6.5)}
-    value, _ = pump.well_below_ahead(vectors, 0.0, 1e-6, pairs=(("well1", "n3"),))
+    vectors = {"time": time, "n3": np.full_like(time, 6.0), "wa": np.full_like(time, 6.5)}
+    value, _ = pump.well_below_ahead(vectors, 0.0, 1e-6, pairs=(("wa", "n3"),))
     assert value == pytest.approx(-0.5)
+
+
+def test_wells_tied_to_the_node_ahead_read_zero(tmp_path, run):
+    record = helpers.regulation_record()
+    record["n3"] = dip(record["n3"], record["time"], 2.0e-6, 200e-9, 5.0)
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["well_below_ahead_max"] == 0.0
+    assert "worst well_below_ahead_max: n3" in out
