@@ -63,6 +63,27 @@ def pdiff_forward(vectors, start, stop, devices=DEVICES, wells=WELLS):
     return forward(vectors, start, stop, chosen, "p device in the chain's wells")
 
 
+# N+ DIFFUSIONS
+
+def nplus_below(vectors, start, stop, devices=DEVICES):
+    """Largest n-device source or drain below vss: value, device, terminal, time.
+
+    A terminal on ground counts as 0 V below, so the figure is never negative.
+    """
+    worst = None
+    for name, kind, drain, _, source, _ in devices:
+        if kind != "n":
+            continue
+        for terminal in (source, drain):
+            depth = node(vectors, "0") - node(vectors, terminal)
+            value, when = waveform.peak(vectors["time"], depth, start, stop)
+            if worst is None or value > worst[0]:
+                worst = (value, name, "vss" if terminal == "0" else terminal, when)
+    if worst is None:
+        raise MeasureError("no n device in the device table")
+    return worst
+
+
 # DEVICE STRESS
 
 def stress(vectors, start, stop, devices=DEVICES):
@@ -102,7 +123,7 @@ def well_below_ahead(vectors, start, stop, pairs=AHEAD):
     return worst
 
 
-def add_stress(result, vectors, start, stop):
+def add_stress(result, vectors, start, stop, nplus_start):
     value, switch, terminal, when = well_forward(vectors, start, stop)
     result.figures["well_forward_max"] = value
     result.notes.append(f"worst well_forward_max: {switch} at {terminal}, {when * 1e6:.4f} us")
@@ -114,6 +135,10 @@ def add_stress(result, vectors, start, stop):
     for figure, (value, device, when) in stress(vectors, start, stop).items():
         result.figures[figure] = value
         result.notes.append(f"worst {figure}: {device} at {when * 1e6:.4f} us")
+
+    value, device, terminal, when = nplus_below(vectors, nplus_start, stop)
+    result.figures["nplus_below_max"] = value
+    result.notes.append(f"worst nplus_below_max: {device} at {terminal}, {when * 1e6:.4f} us")
 
     end = vectors["time"][-1]
     result.figures["w2_peak"] = waveform.peak(vectors["time"], vectors["w2"], start, end)[0]
@@ -174,7 +199,9 @@ def regulation(vectors):
     result.figures["well_below_ahead_max"] = value
     result.notes.append(f"worst well_below_ahead_max: {well}")
 
-    add_stress(result, vectors, steady, end)
+    # The first cycles after enable still carry the guessed initial state of the chain, so the
+    # n+ nodes are judged from the steady window like the rest.
+    add_stress(result, vectors, steady, end, nplus_start=steady)
     return result
 
 
@@ -211,7 +238,10 @@ def startup(vectors):
     else:
         result.figures["startup_us"] = (settled - enable) * 1e6
 
-    add_stress(result, vectors, steady, end)
+    # n3 is pulled under vss at the phi1 falls of the first cycles, while the output is still
+    # low, and a forward n+ junction injects into the substrate whenever it happens. The n+
+    # nodes are therefore judged from enable.
+    add_stress(result, vectors, steady, end, nplus_start=enable)
     return result
 
 

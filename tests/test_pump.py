@@ -244,6 +244,7 @@ def test_startup_exponential(tmp_path, run):
     final = 5.9 - 3.1 * 2.0 * (np.exp(-(18e-6 - ENABLE) / 4e-6) - np.exp(-(20e-6 - ENABLE) / 4e-6))
     assert figures["vout_final"] == pytest.approx(final, abs=1e-4)
     assert "well_forward_max" in figures and "stress_vgs_max" in figures
+    assert figures["nplus_below_max"] == 0.0
 
 
 def test_startup_overshoot_counts_last_entry(tmp_path, run):
@@ -318,3 +319,80 @@ def test_wells_tied_to_the_node_ahead_read_zero(tmp_path, run):
     assert code == 0
     assert figures["well_below_ahead_max"] == 0.0
     assert "worst well_below_ahead_max: n3" in out
+
+
+# N+ DIFFUSIONS BELOW VSS
+
+def test_nplus_one_node_below_vss(tmp_path, run):
+    record = helpers.regulation_record()
+    record["n3"] = dip(record["n3"], record["time"], 3.0e-6, 20e-9, -0.5)
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["nplus_below_max"] == pytest.approx(0.5)
+    assert "worst nplus_below_max: cl3 at n3, 3.0000 us" in out
+
+
+def test_nplus_quiet_is_zero_at_the_grounded_sources(tmp_path, run):
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", helpers.regulation_record()))
+    assert code == 0
+    assert "nplus_below_max = 0\n" in out
+    assert "worst nplus_below_max: mn1 at vss" in out
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.3, 0.45, "cl1 at n1"), (0.45, 0.3, "sink4 at gate4")])
+def test_nplus_worst_in_both_orders(tmp_path, run, first, second, worst):
+    record = helpers.regulation_record()
+    time = record["time"]
+    record["gate4"] = dip(record["gate4"], time, 2.0e-6, 20e-9, -first)
+    record["n1"] = dip(record["n1"], time, 4.0e-6, 20e-9, -second)
+    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["nplus_below_max"] == pytest.approx(max(first, second))
+    assert f"worst nplus_below_max: {worst}," in out
+
+
+NPLUS_PAIR = (
+    ("na", "n", "da", "ga", "sa", "0"),
+    ("nb", "n", "db", "gb", "sb", "0"),
+    ("pc", "p", "dc", "gc", "sc", "wc"),
+)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.2, 0.7, ("nb", "db")), (0.7, 0.2, ("na", "sa"))])
+def test_nplus_worst_of_a_table_in_both_orders(first, second, worst):
+    time = np.linspace(0, 100e-9, 101)
+    vectors = {"time": time}
+    vectors.update({name: np.full_like(time, 1.0) for name in ("da", "sa", "db", "sb", "dc", "sc", "wc")})
+    vectors["sa"] = dip(vectors["sa"], time, 20e-9, 5e-9, -first)     # source of na
+    vectors["db"] = dip(vectors["db"], time, 60e-9, 5e-9, -second)    # drain of nb
+    vectors["dc"] = np.full_like(time, -2.0)                           # p device, not n+
+    value, device, terminal, when = pump.nplus_below(vectors, 0.0, 100e-9, devices=NPLUS_PAIR)
+    assert value == pytest.approx(max(first, second))
+    assert (device, terminal) == worst
+    assert when == pytest.approx(20e-9 if first > second else 60e-9, abs=1.5e-9)
+
+
+def test_nplus_without_a_node_fails():
+    record = helpers.regulation_record()
+    del record["limbias"]
+    with pytest.raises(pump.MeasureError, match="limbias"):
+        pump.nplus_below(record, 1e-6, 2e-6)
+
+
+def test_nplus_startup_from_enable(tmp_path, run):
+    record = helpers.startup_record(exponential)
+    time = record["time"]
+    record["n3"] = dip(record["n3"], time, 100e-9, 20e-9, -0.9)                   # before enable
+    record["n3"] = dip(record["n3"], time, ENABLE + 2 * PERIOD, 20e-9, -0.6)      # before the eighth cycle
+    code, figures, out, _ = run("startup", write_raw(tmp_path / "s.raw", record))
+    assert code == 0
+    assert figures["nplus_below_max"] == pytest.approx(0.6)
+    assert "worst nplus_below_max: cl3 at n3" in out
+
+
+def test_nplus_regulation_from_the_eighth_cycle(tmp_path, run):
+    record = helpers.regulation_record()
+    record["n3"] = dip(record["n3"], record["time"], STEADY - 3 * PERIOD, 20e-9, -0.6)
+    code, figures, _, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["nplus_below_max"] == 0.0
