@@ -188,11 +188,17 @@ def regulation(vectors):
 
     # POWER
     ibat = vectors["ibat"]
-    result.figures["i_supply_ua"] = waveform.mean(time, ibat, first, last) * 1e6
+    current = waveform.mean(time, ibat, first, last)
+    if current < 0:
+        raise MeasureError(f"battery current averages {current * 1e6:.4g} uA, back into vbat, in the measuring window")
     supplied = waveform.integral(time, vbat * ibat, first, last)
     delivered = waveform.integral(time, vout * vectors["iload"], first, last)
     if supplied <= 0:
         raise MeasureError("no energy drawn from vbat in the measuring window")
+    if delivered > supplied:
+        raise MeasureError(f"load takes {delivered * 1e9:.4g} nJ against {supplied * 1e9:.4g} nJ from vbat "
+                           f"in the measuring window")
+    result.figures["i_supply_ua"] = current * 1e6
     result.figures["efficiency_pct"] = 100 * delivered / supplied
 
     value, well = well_below_ahead(vectors, first, last)

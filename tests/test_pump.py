@@ -91,6 +91,30 @@ def test_regulation_without_enable_fails(tmp_path, run):
     assert code != 0 and out == "" and "en" in err
 
 
+# ENERGY
+
+def test_regulation_battery_current_into_vbat_fails(tmp_path, run):
+    record = helpers.regulation_record()
+    record["ibat"] = -record["ibat"]
+    code, _, out, err = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code != 0 and out == "" and "battery current" in err
+
+
+def test_regulation_load_above_supply_fails(tmp_path, run):
+    record = helpers.regulation_record()
+    record["iload"][:] = 80e-6   # 6.0 V x 80 uA against 3.0 V x 150 uA
+    code, _, out, err = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code != 0 and out == "" and "load takes" in err
+
+
+def test_regulation_load_just_under_supply(tmp_path, run):
+    record = helpers.regulation_record()
+    record["iload"][:] = 70e-6
+    code, figures, _, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
+    assert code == 0
+    assert figures["efficiency_pct"] == pytest.approx(100 * 6.0 * 70 / (3.0 * 150), rel=0.01)
+
+
 def test_regulation_too_few_cycles_fails(tmp_path, run):
     record = helpers.regulation_record()
     keep = record["time"] < helpers.clock_crossing(7) + PERIOD / 2
