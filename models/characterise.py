@@ -13,6 +13,8 @@ STAGES = 3
 HOLD = 6.0                     # V, output held by the switch run
 CAP_SLOPE = 1e6                # V/s, plate ramp of the capacitor probe
 CAP_UNITS = 4                  # MIM units per pump cell
+CLOCK_RAIL = 2.55              # V, limiter level of the clocks
+WELL_GAIN = 0.6                # well-cell step over the clock swing
 
 
 class CharacteriseError(Exception):
@@ -66,6 +68,34 @@ def run_spice(corner, name, deck, raw_names):
         raise CharacteriseError(f"{name}: {error}") from None
 
 
+# PARKED CHAIN
+# Parked clocks leave every cell at its low level, one stage above the last, and every switch
+# gate on its switch's drain. w1 starts at n3's high level, which is the output, and each
+# further well node one well-cell step higher. The hold gate sits on the held well.
+
+def parked_chain(vbat, vout):
+    """Pump nodes with the clocks parked and the output at vout, keyed by pump net."""
+    stage = (vout - vbat) / STAGES
+    swing = WELL_GAIN * min(vbat, CLOCK_RAIL)
+    levels = {
+        "n1": vbat,
+        "n2": vbat + stage,
+        "n3": vbat + 2 * stage,
+        "w1": vout,
+        "w2": vout + swing,
+        "wellw": vout + 2 * swing,
+    }
+    gates = {"gate1": "n1", "gate2": "n2", "gate3": "n3", "gatew1": "w1", "gatew2": "w2", "gateh": "wellw"}
+    for gate, drain in gates.items():
+        levels[gate] = levels[drain]
+    levels["gate4"] = vout
+    return levels
+
+
+def initial_conditions(levels, prefix):
+    return " ".join(f"v({prefix}{name})={value:.4f}" for name, value in levels.items())
+
+
 # SWITCH RUN
 # Clock generator and pump chain, regulation off, output held at 6.0 V through 1 Ohm.
 # The run starts from an operating point with en low, which resets the clock generator's
@@ -94,6 +124,7 @@ rreference reference vref 10k
 
 
 def switch_deck(corner):
+    chain = initial_conditions(parked_chain(corner.vdd, HOLD), "xpump.")
     return f"""sonrise model characterisation, pump switches into {HOLD} V
 
 .include {corner.header}
@@ -115,7 +146,8 @@ rhold vout hold 1
 vcap plate 0 pwl(0 0 1u 0 3u {CAP_SLOPE * 2e-6:g})
 {chr(10).join(f"xcap{k} plate 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=36" for k in range(1, CAP_UNITS + 1))}
 
-.ic v(vout)={HOLD} v(top)={HOLD} v(vclk)={{min(vdd,2.55)}} v(xpump.n1)={{vdd}} v(xpump.n2)={{vdd+1.0}} v(xpump.n3)={{vdd+2.0}} v(xpump.w1)=7.5 v(xpump.w2)=9
+.ic v(vout)={HOLD} v(top)={HOLD} v(vclk)={{min(vdd,{CLOCK_RAIL})}}
++ {chain}
 
 .save v(vbat) v(clk) v(phi1s) v(phi2s) v(sw1) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(vout)
 .save i(vdivider) i(vhold) i(vcap)

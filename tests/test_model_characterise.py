@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from measure.topology import nodes
 from measure.waveform import MeasureError
 from models import characterise
 from models.characterise import (CharacteriseError, charging_current, corner_from_environment, decision_delay,
@@ -138,3 +139,29 @@ def test_decks_use_the_corner_supply(tmp_path):
         assert "{vdd}" in deck
         assert f".include {corner.header}" in deck and f".include {corner.netlist}" in deck
         assert deck.splitlines()[0].startswith("sonrise model")
+
+
+def test_switch_deck_starts_from_the_parked_chain(tmp_path):
+    corner = characterise.Corner("tt", 3.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    lines = characterise.switch_deck(corner).splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith(".ic"))
+    items = " ".join([lines[first][3:], lines[first + 1][1:]]).split()
+    initial = dict(item.split("=") for item in items)
+    chain = {name[len("v(xpump."):-1]: float(value) for name, value in initial.items()
+             if name.startswith("v(xpump.")}
+    swing = 0.6 * 2.55
+    assert chain == {
+        "n1": pytest.approx(3.0), "n2": pytest.approx(4.0), "n3": pytest.approx(5.0),
+        "w1": pytest.approx(6.0), "w2": pytest.approx(6.0 + swing), "wellw": pytest.approx(6.0 + 2 * swing),
+        "gate1": pytest.approx(3.0), "gate2": pytest.approx(4.0), "gate3": pytest.approx(5.0),
+        "gate4": pytest.approx(6.0), "gatew1": pytest.approx(6.0), "gatew2": pytest.approx(6.0 + swing),
+        "gateh": pytest.approx(6.0 + 2 * swing),
+    }
+    assert set(chain) <= set(nodes())
+
+
+def test_parked_chain_well_step_follows_a_low_battery():
+    levels = characterise.parked_chain(2.5, 8.5)
+    assert levels["n2"] == pytest.approx(4.5)
+    assert levels["w2"] - levels["w1"] == pytest.approx(1.5)
+    assert levels["wellw"] - levels["w2"] == pytest.approx(1.5)
