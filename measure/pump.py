@@ -144,6 +144,24 @@ def add_stress(result, vectors, start, stop, nplus_start):
     result.figures["w2_peak"] = waveform.peak(vectors["time"], vectors["w2"], start, end)[0]
 
 
+def free_running(vectors, start, stop):
+    """Stress and well figures of the free-running agreement run, named free_..."""
+    result = Result()
+    value, switch, terminal, when = well_forward(vectors, start, stop)
+    result.figures["free_well_forward_max"] = value
+    result.notes.append(f"worst free_well_forward_max: {switch} at {terminal}, {when * 1e6:.4f} us")
+
+    value, device, terminal, when = pdiff_forward(vectors, start, stop)
+    result.figures["free_pdiff_max"] = value
+    result.notes.append(f"worst free_pdiff_max: {device} at {terminal}, {when * 1e6:.4f} us")
+
+    for figure, (value, device, when) in stress(vectors, start, stop).items():
+        name = figure.replace("stress_", "free_")
+        result.figures[name] = value
+        result.notes.append(f"worst {name}: {device} at {when * 1e6:.4f} us")
+    return result
+
+
 # BENCHES
 
 def steady_start(vectors):

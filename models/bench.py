@@ -2,10 +2,12 @@ import sys
 
 import numpy as np
 
+from measure import probes, pump
 from measure.waveform import MeasureError, mean, peak
 
 from . import model
-from .characterise import FREE_RUNNING_SOURCES, ROOT, CharacteriseError, corner_from_environment, characterise, run_spice
+from .characterise import (CLOCK_RAIL, FREE_RUNNING_SOURCES, ROOT, CharacteriseError, corner_from_environment,
+                           characterise, initial_conditions, parked_chain, run_spice)
 
 USAGE = "usage: python3 -m models.bench {model,agreement}"
 
@@ -21,40 +23,33 @@ AGREEMENT_AVERAGE = 3e-6
 AGREEMENT = {"reg_en": 0, "rload_ohm": 1e12, "iload_ua": AGREEMENT_LOAD * 1e6,
              "chold_pf": AGREEMENT_HOLD * 1e12, "enable_ns": 2000, "stop_ns": 150000,
              "average_ns": 20000}
-AGREEMENT_VECTORS = ["vbat", "vout", "w2"]
+AGREEMENT_VECTORS = [name for name in probes.names() if name not in probes.CURRENTS]
+
+
+def probe_lines(names):
+    """.save lines and the control block's let lines that give each name its own vector."""
+    saves = [probes.probe(name) for name in names]
+    save_lines = [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    let_lines = [f"let {name} = {probes.probe(name)}" for name in names if probes.probe(name) != f"v({name})"]
+    return "\n".join(save_lines), "\n".join(let_lines)
 
 
 def agreement_deck(corner, vstart):
     """Whole circuit at 30 uA, regulation off, started from the model's output voltage.
 
-    The chain nodes and the well cells start at their low levels, the chain with an even share
-    of vout - vbat per cell, the wells at the highest node they see, and the limiter's pass gate
-    at vss, where it sits in dropout at 2.5 V, so only the output pole is left to settle. A well
-    cell started a threshold above vout never turns its switch on, so w1 starts at vout.
+    The pump starts from its parked chain below vstart, and the limiter's pass gate at vss,
+    where it sits in dropout at 2.5 V, so only the output pole is left to settle.
     """
     vbat = corner.vdd
-    stage = (vstart - vbat) / 3
-    well = 0.8 * vbat
-    ic = {
+    top = {
         "vout": vstart,
         "xdut.div": 0.1 * vstart,
-        "xdut.vclk": min(vbat, 2.55),
+        "xdut.vclk": min(vbat, CLOCK_RAIL),
         "xdut.xlimiter.xcore.gate": 0.0,
-        "xdut.xpump.n1": vbat,
-        "xdut.xpump.n2": vbat + stage,
-        "xdut.xpump.n3": vbat + 2 * stage,
-        "xdut.xpump.w1": vstart,
-        "xdut.xpump.w2": vstart + well,
-        "xdut.xpump.well1": 2 * vbat + 2 * stage,
-        "xdut.xpump.well2": vstart,
-        "xdut.xpump.well3": vstart,
-        "xdut.xpump.well4": vstart + well,
-        "xdut.xpump.wellw1": vstart,
-        "xdut.xpump.wellw2": vstart + well,
-        "xdut.xpump.bwellw1": vstart,
-        "xdut.xpump.bwellw2": vstart + well,
     }
-    initial = " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
+    initial = " ".join(f"v({name})={value:.4f}" for name, value in top.items())
+    chain = initial_conditions(parked_chain(vbat, vstart), "xdut.xpump.")
+    saves, lets = probe_lines(AGREEMENT_VECTORS)
     return f"""sonrise model agreement, regulation off at {AGREEMENT_LOAD * 1e6:g} uA
 
 .include {corner.header}
@@ -69,15 +64,16 @@ chold vout 0 {AGREEMENT_HOLD:g}
 iload vout 0 {AGREEMENT_LOAD:g}
 
 .ic {initial}
++ {chain}
 
-.save v(vbat) v(vout) v(xdut.xpump.w2)
+{saves}
 .tran 1n {AGREEMENT_STOP:g}
 
 .control
 set num_threads=1
 run
-let w2 = v(xdut.xpump.w2)
-write agreement.raw time vbat vout w2
+{lets}
+write agreement.raw time {" ".join(AGREEMENT_VECTORS)}
 .endc
 .end
 """
@@ -99,7 +95,7 @@ def model_bench(corner):
     figures["model_vout_v"] = result["vout_mean_v"]
     figures["model_ripple_mv"] = (result["vout_max_v"] - result["vout_min_v"]) * 1e3
     figures["startup_us"] = result["startup_us"]
-    return figures
+    return figures, []
 
 
 def agreement_bench(corner):
@@ -112,9 +108,11 @@ def agreement_bench(corner):
     stop = vectors["time"][-1]
     if stop < AGREEMENT_STOP * 0.999:
         raise MeasureError(f"transistor run ended at {stop:.4g} s")
-    vout_transistor = mean(vectors["time"], vectors["vout"], stop - AGREEMENT_AVERAGE, stop)
-    early = mean(vectors["time"], vectors["vout"], stop - 2 * AGREEMENT_AVERAGE, stop - AGREEMENT_AVERAGE)
-    w2_peak, _ = peak(vectors["time"], vectors["w2"], stop - 2 * AGREEMENT_AVERAGE, stop)
+    start = stop - AGREEMENT_AVERAGE
+    vout_transistor = mean(vectors["time"], vectors["vout"], start, stop)
+    early = mean(vectors["time"], vectors["vout"], start - AGREEMENT_AVERAGE, start)
+    w2_peak, _ = peak(vectors["time"], vectors["w2"], start - AGREEMENT_AVERAGE, stop)
+    free = pump.free_running(vectors, start, stop)
 
     figures = dict(parameters)
     figures["vout_model_v"] = vout_model
@@ -122,7 +120,8 @@ def agreement_bench(corner):
     figures["vout_drift_mv"] = (vout_transistor - early) * 1e3
     figures["w2_peak_v"] = w2_peak
     figures["error_pct"] = 100.0 * abs(vout_model - vout_transistor) / vout_transistor
-    return figures
+    figures.update(free.figures)
+    return figures, free.notes
 
 
 BENCHES = {"model": model_bench, "agreement": agreement_bench}
@@ -137,7 +136,7 @@ def main(argv=None):
     # Everything is measured before anything is printed, so a failure leaves no figure.
     try:
         corner = corner_from_environment()
-        figures = BENCHES[argv[0]](corner)
+        figures, notes = BENCHES[argv[0]](corner)
     except (CharacteriseError, MeasureError, model.ModelError) as error:
         print(f"models.bench {argv[0]}: {error}", file=sys.stderr)
         return 1
@@ -145,6 +144,8 @@ def main(argv=None):
         print(f"models.bench {argv[0]}: figure not finite", file=sys.stderr)
         return 1
     print_figures(figures)
+    for line in notes:
+        print(line)
     return 0
 
 

@@ -420,3 +420,36 @@ def test_nplus_regulation_from_the_eighth_cycle(tmp_path, run):
     code, figures, _, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
     assert code == 0
     assert figures["nplus_below_max"] == 0.0
+
+
+# FREE-RUNNING STRESS
+
+def test_free_running_figures():
+    time = helpers.grid(10e-6)
+    record = {"time": time, "vbat": np.full_like(time, helpers.VBAT), "vout": np.full_like(time, 6.0)}
+    record.update(helpers.quiet_nodes(time, record))
+    record["gate3"] = dip(record["gate3"], time, 5.0e-6, 20e-9, 0.0)       # before the window
+    record["gatew2"] = dip(record["gatew2"], time, 8.0e-6, 20e-9, 1.6)
+    record["n1"] = dip(record["n1"], time, 9.0e-6, 20e-9, 6.5)
+    result = pump.free_running(record, 7e-6, 10e-6)
+    assert result.figures == {
+        "free_well_forward_max": pytest.approx(0.2),    # ms1 drain n1 over its well n3
+        "free_pdiff_max": pytest.approx(0.2),
+        "free_vgs_max": pytest.approx(5.4),              # msw2, w2 over gatew2
+        "free_vds_max": pytest.approx(5.4),              # mbw2, w2 to gatew2
+        "free_junction_max": pytest.approx(6.5),         # clamp on n1 over the substrate
+    }
+    notes = "\n".join(result.notes)
+    assert "worst free_well_forward_max: ms1 at n1, 9.0000 us" in notes
+    assert "worst free_vgs_max: msw2 at 8.0000 us" in notes
+    assert "worst free_vds_max: mbw2 at 8.0000 us" in notes
+    assert "worst free_junction_max: cl1 at 9.0000 us" in notes
+
+
+def test_free_running_without_a_node_fails():
+    time = helpers.grid(1e-6)
+    record = {"time": time, "vbat": np.full_like(time, helpers.VBAT), "vout": np.full_like(time, 6.0)}
+    record.update(helpers.quiet_nodes(time, record))
+    del record["wellw"]
+    with pytest.raises(pump.MeasureError, match="wellw"):
+        pump.free_running(record, 0.0, 1e-6)
