@@ -11,12 +11,12 @@ $(CONFIG): models/Makefile
 	@printf '%s\n' \
 	  'include = "signoff/sonrise.limits.toml"' \
 	  '[library]' \
-	  'cells = ["clockgen", "pump", "divider", "comparator"]' \
+	  'cells = ["limiter", "clockgen", "pump", "divider", "comparator"]' \
 	  'schematic = "circuits/{cell}.sp"' \
 	  '[spice]' \
 	  'options = "reltol=1e-3"' \
 	  '[[bench]]' \
 	  'name = "model_studies"' \
 	  'command = "python3 -m models.studies"' \
-	  'cell = ["clockgen", "pump", "divider", "comparator"]' \
+	  'cell = ["limiter", "clockgen", "pump", "divider", "comparator"]' \
 	  'minutes = 15' > $@
