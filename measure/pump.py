@@ -30,6 +30,8 @@ class Result:
 def node(vectors, name):
     if name == "0":
         return np.zeros_like(vectors["time"])
+    if name not in vectors:
+        raise MeasureError(f"no vector {name} in the record")
     return vectors[name]
 
 
@@ -59,6 +61,27 @@ def pdiff_forward(vectors, start, stop, devices=DEVICES, wells=WELLS):
     """Largest p+ source or drain above its n-well, any p device in the chain's wells."""
     chosen = [device for device in devices if device[1] == "p" and device[5] in wells]
     return forward(vectors, start, stop, chosen, "p device in the chain's wells")
+
+
+# N+ DIFFUSIONS
+
+def nplus_below(vectors, start, stop, devices=DEVICES):
+    """Largest n-device source or drain below vss: value, device, terminal, time.
+
+    A terminal on ground counts as 0 V below, so the figure is never negative.
+    """
+    worst = None
+    for name, kind, drain, _, source, _ in devices:
+        if kind != "n":
+            continue
+        for terminal in (source, drain):
+            depth = node(vectors, "0") - node(vectors, terminal)
+            value, when = waveform.peak(vectors["time"], depth, start, stop)
+            if worst is None or value > worst[0]:
+                worst = (value, name, "vss" if terminal == "0" else terminal, when)
+    if worst is None:
+        raise MeasureError("no n device in the device table")
+    return worst
 
 
 # DEVICE STRESS
@@ -100,7 +123,7 @@ def well_below_ahead(vectors, start, stop, pairs=AHEAD):
     return worst
 
 
-def add_stress(result, vectors, start, stop):
+def add_stress(result, vectors, start, stop, nplus_start):
     value, switch, terminal, when = well_forward(vectors, start, stop)
     result.figures["well_forward_max"] = value
     result.notes.append(f"worst well_forward_max: {switch} at {terminal}, {when * 1e6:.4f} us")
@@ -113,8 +136,30 @@ def add_stress(result, vectors, start, stop):
         result.figures[figure] = value
         result.notes.append(f"worst {figure}: {device} at {when * 1e6:.4f} us")
 
+    value, device, terminal, when = nplus_below(vectors, nplus_start, stop)
+    result.figures["nplus_below_max"] = value
+    result.notes.append(f"worst nplus_below_max: {device} at {terminal}, {when * 1e6:.4f} us")
+
     end = vectors["time"][-1]
     result.figures["w2_peak"] = waveform.peak(vectors["time"], vectors["w2"], start, end)[0]
+
+
+def free_running(vectors, start, stop):
+    """Stress and well figures of the free-running agreement run, named free_..."""
+    result = Result()
+    value, switch, terminal, when = well_forward(vectors, start, stop)
+    result.figures["free_well_forward_max"] = value
+    result.notes.append(f"worst free_well_forward_max: {switch} at {terminal}, {when * 1e6:.4f} us")
+
+    value, device, terminal, when = pdiff_forward(vectors, start, stop)
+    result.figures["free_pdiff_max"] = value
+    result.notes.append(f"worst free_pdiff_max: {device} at {terminal}, {when * 1e6:.4f} us")
+
+    for figure, (value, device, when) in stress(vectors, start, stop).items():
+        name = figure.replace("stress_", "free_")
+        result.figures[name] = value
+        result.notes.append(f"worst {name}: {device} at {when * 1e6:.4f} us")
+    return result
 
 
 # BENCHES
@@ -161,18 +206,26 @@ def regulation(vectors):
 
     # POWER
     ibat = vectors["ibat"]
-    result.figures["i_supply_ua"] = waveform.mean(time, ibat, first, last) * 1e6
+    current = waveform.mean(time, ibat, first, last)
+    if current < 0:
+        raise MeasureError(f"battery current averages {current * 1e6:.4g} uA, back into vbat, in the measuring window")
     supplied = waveform.integral(time, vbat * ibat, first, last)
     delivered = waveform.integral(time, vout * vectors["iload"], first, last)
     if supplied <= 0:
         raise MeasureError("no energy drawn from vbat in the measuring window")
+    if delivered > supplied:
+        raise MeasureError(f"load takes {delivered * 1e9:.4g} nJ against {supplied * 1e9:.4g} nJ from vbat "
+                           f"in the measuring window")
+    result.figures["i_supply_ua"] = current * 1e6
     result.figures["efficiency_pct"] = 100 * delivered / supplied
 
     value, well = well_below_ahead(vectors, first, last)
     result.figures["well_below_ahead_max"] = value
     result.notes.append(f"worst well_below_ahead_max: {well}")
 
-    add_stress(result, vectors, steady, end)
+    # The first cycles after enable still carry the guessed initial state of the chain, so the
+    # n+ nodes are judged from the steady window like the rest.
+    add_stress(result, vectors, steady, end, nplus_start=steady)
     return result
 
 
@@ -209,7 +262,10 @@ def startup(vectors):
     else:
         result.figures["startup_us"] = (settled - enable) * 1e6
 
-    add_stress(result, vectors, steady, end)
+    # n3 is pulled under vss at the phi1 falls of the first cycles, while the output is still
+    # low, and a forward n+ junction injects into the substrate whenever it happens. The n+
+    # nodes are therefore judged from enable.
+    add_stress(result, vectors, steady, end, nplus_start=enable)
     return result
 
 
