@@ -47,11 +47,14 @@ xc4 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 
 * WELL CELL
 * Pumps a well bias only, so it carries no load. Both well cells sit in one well that holds the
-* peak of w2.
+* peak of w2. The gate is coupled to the cell's own clock as well as boosted, so it follows the
+* drain's 0.4 ns steps instead of trailing them by half a volt, which would let the switch
+* conduct back on a rising drain and leave the gate's p+ above the well on a falling one.
 .subckt pump_well a b phi phis bg gate well vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; lifts the gate with the drain's 0.4 ns rise, or the switch conducts back
-xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF, four times the gate node, and light for xmb to lift
+xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF
+xcf gate phi sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF, the gate moves with about two thirds of the drain's step
 xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=10 l=10     ; 0.2 pF, about the well node's own, so the cell steps by about one loaded stage gain at ss_cold
 .ends pump_well
 

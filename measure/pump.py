@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import waveform
-from .topology import AHEAD, DEVICES, WELLS, SWITCHES, nodes
+from .topology import DEVICES, WELLS, SWITCHES, nodes
 from .waveform import MeasureError
 
 BAND = (5.76, 6.24)        # output band, V
@@ -113,16 +113,6 @@ def stress(vectors, start, stop, devices=DEVICES):
     return worst
 
 
-def well_below_ahead(vectors, start, stop, pairs=AHEAD):
-    """Largest mean of (node two ahead - well) over the window: value, well."""
-    worst = None
-    for well, ahead in pairs:
-        value = waveform.mean(vectors["time"], node(vectors, ahead) - node(vectors, well), start, stop)
-        if worst is None or value > worst[0]:
-            worst = (value, well)
-    return worst
-
-
 def add_stress(result, vectors, start, stop, nplus_start):
     value, switch, terminal, when = well_forward(vectors, start, stop)
     result.figures["well_forward_max"] = value
@@ -218,10 +208,6 @@ def regulation(vectors):
                            f"in the measuring window")
     result.figures["i_supply_ua"] = current * 1e6
     result.figures["efficiency_pct"] = 100 * delivered / supplied
-
-    value, well = well_below_ahead(vectors, first, last)
-    result.figures["well_below_ahead_max"] = value
-    result.notes.append(f"worst well_below_ahead_max: {well}")
 
     # The first cycles after enable still carry the guessed initial state of the chain, so the
     # n+ nodes are judged from the steady window like the rest.

@@ -61,10 +61,3 @@ def nodes(devices=DEVICES):
             if node != "0" and node not in found:
                 found.append(node)
     return found
-
-# Each switch well and the node two cells ahead that biases it, as drawn
-AHEAD = (
-    ("n3", "n3"),
-    ("w1", "w1"),
-    ("w2", "w2"),
-)

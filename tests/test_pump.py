@@ -315,36 +315,6 @@ def test_capability_too_short_fails(tmp_path, run):
     assert code != 0 and out == ""
 
 
-# WELL AGAINST THE NODE TWO AHEAD
-
-@pytest.mark.parametrize("low_first, low_second, worst", [(0.6, 0.2, "wa"), (0.2, 0.6, "wb")])
-def test_well_below_ahead_worst_in_both_orders(low_first, low_second, worst):
-    time = np.linspace(0, 1e-6, 101)
-    vectors = {"time": time, "n3": np.full_like(time, 6.0), "w1": np.full_like(time, 6.0)}
-    vectors["wa"] = 6.0 - low_first * (time >= 0.5e-6) * 2      # below for half the window
-    vectors["wb"] = 6.0 - low_second * (time >= 0.5e-6) * 2
-    pairs = (("wa", "n3"), ("wb", "w1"))
-    value, name = pump.well_below_ahead(vectors, 0.0, 1e-6, pairs=pairs)
-    assert name == worst
-    assert value == pytest.approx(max(low_first, low_second), rel=0.03)
-
-
-def test_well_above_ahead_is_negative():
-    time = np.linspace(0, 1e-6, 11)
-    vectors = {"time": time, "n3": np.full_like(time, 6.0), "wa": np.full_like(time, 6.5)}
-    value, _ = pump.well_below_ahead(vectors, 0.0, 1e-6, pairs=(("wa", "n3"),))
-    assert value == pytest.approx(-0.5)
-
-
-def test_wells_tied_to_the_node_ahead_read_zero(tmp_path, run):
-    record = helpers.regulation_record()
-    record["n3"] = dip(record["n3"], record["time"], 2.0e-6, 200e-9, 5.0)
-    code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
-    assert code == 0
-    assert figures["well_below_ahead_max"] == 0.0
-    assert "worst well_below_ahead_max: n3" in out
-
-
 # N+ DIFFUSIONS BELOW VSS
 
 def test_nplus_one_node_below_vss(tmp_path, run):
