@@ -1,20 +1,17 @@
 # CELL TYPES
 # A well group is named by the net of its n-well and lists its pfets as
-# {name finger_width fingers {drain gate source}}. The substrate group lists its nfets alike.
+# {name finger_width fingers {drain gate source}}, with the gate length last where it is not
+# the usual one. The substrate group lists its nfets alike.
 # A capacitor group is {width length units top bottom}, with units 1 or even.
 # Groups are placed left to right in the order written.
 
 set cell_types {
     pump_first {
-        ports {a b c phi sw swb bias gate mid well vss}
+        ports {a b phi sw swb bias gate well vss}
         wells {
             well {
                 xms {10 4 {b gate a}}
                 xmb {3 1 {gate bias b}}
-                xka {4 1 {mid b a}}
-                xkb {4 1 {mid a b}}
-                xkc {6 1 {well c mid}}
-                xkd {8 2 {well b c}}
             }
             a {
                 xbp {1 1 {bias swb a}}
@@ -27,20 +24,14 @@ set cell_types {
         }
         caps {
             {35 36 4 b phi}
-            {12 12 1 well c}
-            {7 7 1 well phi}
         }
     }
     pump_cell {
-        ports {a b c phi phis gk follow lift bg gate mid well vbat vss}
+        ports {a b phi phis bg gate well vbat vss}
         wells {
             well {
                 xms {10 4 {b gate a}}
                 xmb {6 1 {gate bg b}}
-                xka {4 1 {mid b a}}
-                xkb {4 1 {mid a b}}
-                xkc {6 1 {well c mid}}
-                xkd {8 2 {well gk c}}
             }
         }
         substrate {
@@ -49,63 +40,80 @@ set cell_types {
         caps {
             {35 36 4 b phi}
             {16 16 1 gate phis}
-            {12 12 1 well follow}
-            {7 7 1 well lift}
         }
     }
     pump_output {
-        ports {a b c phis gk follow lift bg gate mid well vss}
+        ports {a b phis bg gate well vss}
         wells {
             well {
                 xms {10 4 {b gate a}}
                 xmb {6 1 {gate bg b}}
-                xka {4 1 {mid b a}}
-                xkb {4 1 {mid a b}}
-                xkc {6 1 {well c mid}}
-                xkd {8 2 {well gk c}}
             }
         }
         substrate {}
         caps {
             {35 36 4 b vss}
             {16 16 1 gate phis}
-            {12 12 1 well follow}
-            {7 7 1 well lift}
         }
     }
     pump_well {
-        ports {a b phi phis gate well bwell vss}
+        ports {a b phi phis bg gate well vss}
         wells {
             well {
                 xms {4 1 {b gate a}}
-                xka {3 1 {well b a}}
-                xkb {3 1 {well a b}}
-            }
-            bwell {
-                xmb {4 1 {gate a b}}
-                xga {3 1 {bwell b gate}}
-                xgb {3 1 {bwell gate b}}
-                xgc {3 1 {bwell a b}}
+                xmb {4 1 {gate bg b}}
             }
         }
         substrate {}
         caps {
-            {16 16 1 b phi}
             {7 7 1 gate phis}
-            {10 10 1 well b}
+            {10 10 1 b phi}
         }
+    }
+    pump_hold {
+        ports {w2 phis well gate vss}
+        wells {
+            well {
+                xhold {2 1 {well gate w2}}
+                xpark {1 1 {gate w2 well}}
+            }
+        }
+        substrate {}
+        caps {
+            {6 6 1 gate phis}
+            {12 12 1 well vss}
+        }
+    }
+    pump_bleed {
+        ports {high low well t1 t2 t3}
+        wells {
+            well {
+                xd1 {1 1 {high t1 t1} 2}
+                xd2 {1 1 {t1 t2 t2} 2}
+                xd3 {1 1 {t2 t3 t3} 2}
+                xd4 {1 1 {t3 low low} 2}
+            }
+        }
+        substrate {}
+        caps {}
     }
 }
 
 # CHAIN
+# An instance whose first well is on the same net as the last well drawn joins that well and
+# its guard ring, so the well cells, the hold and the bleeds share one well.
 
 set chain {
-    xcell1 pump_first  {vbat n1 n3 phi1 sw1 phi2s bias1 gate1 mid1 well1 vss}
-    xcell2 pump_cell   {n1 n2 vout phi2 phi1s n2 vout phi2 n1 gate2 mid2 well2 vbat vss}
-    xcell3 pump_cell   {n2 n3 w1 phi1 phi2s n2 phi1 phi2 n2 gate3 mid3 well3 vbat vss}
-    xcell4 pump_output {n3 vout w2 phi1s w1 w2 phi2 n3 gate4 mid4 well4 vss}
-    xwell1 pump_well   {vout w1 phi1 phi2s gatew1 wellw1 bwellw1 vss}
-    xwell2 pump_well   {w1 w2 phi2 phi1s gatew2 wellw2 bwellw2 vss}
+    xcell1   pump_first  {vbat n1 phi1 sw1 phi2s bias1 gate1 n3 vss}
+    xcell2   pump_cell   {n1 n2 phi2 phi1s n1 gate2 w1 vbat vss}
+    xcell3   pump_cell   {n2 n3 phi1 phi2s n2 gate3 w2 vbat vss}
+    xcell4   pump_output {n3 vout phi1s n3 gate4 w2 vss}
+    xwell1   pump_well   {n3 w1 phi2 phi1s n3 gatew1 wellw vss}
+    xwell2   pump_well   {w1 w2 phi1 phi2s w1 gatew2 wellw vss}
+    xhold    pump_hold   {w2 phi1s wellw gateh vss}
+    xrelease pump_bleed  {wellw w2 wellw r1 r2 r3}
+    xbleed1  pump_bleed  {w1 n3 wellw b1t1 b1t2 b1t3}
+    xbleed2  pump_bleed  {w2 w1 wellw b2t1 b2t2 b2t3}
 }
 
 set ports {vbat vss phi1 phi2 phi1s phi2s sw1 vout}
@@ -113,7 +121,7 @@ set ports {vbat vss phi1 phi2 phi1s phi2s sw1 vout}
 # TRACKS
 # Nets that carry the pump current get wide tracks. The order runs from the capacitors up.
 set wide_nets {phi1 phi2 vss vbat n1 n2 n3 vout}
-set track_order {phi1 phi2 vss vbat n1 n2 n3 vout w1 w2 phi1s phi2s sw1}
+set track_order {phi1 phi2 vss vbat n1 n2 n3 vout w1 w2 wellw phi1s phi2s sw1}
 
 # SIZES (um)
 set gate_length 0.5
@@ -185,15 +193,15 @@ proc open_cell {cache name} {
     return 1
 }
 
-proc device_cell {kind width fingers} {
-    global device gate_length editing
-    set name [string map {. p} "sonrise_${kind}_w${width}_nf${fingers}"]
+proc device_cell {kind width fingers length} {
+    global device editing
+    set name [string map {. p} "sonrise_${kind}_w${width}_l${length}_nf${fingers}"]
     if {![open_cell device $name]} {
         return $name
     }
     set generator sky130::sky130_fd_pr__${kind}_g5v0d10v5
     set parameters [dict merge [${generator}_defaults] \
-        [list w $width l $gate_length nf $fingers guard 0]]
+        [list w $width l $length nf $fingers guard 0]]
     ${generator}_draw $parameters
     if {$kind eq "pfet"} {
         set diffusion [probe mvpdiff,mvpdc,mvpfet -20 -20 20 20]
@@ -287,19 +295,19 @@ proc stub {net x y} {
 # WELL AND SUBSTRATE GROUPS
 # The bottom side of the ring lies at y = 0 of the device row.
 
-proc draw_group {kind net devices x0 nets} {
+proc draw_group {kind net devices x0} {
     global device device_gap gate_reach ring_margin
     set x [expr {$x0 + $ring_margin + $gate_reach}]
     set top 0.0
     set placed {}
-    foreach {name spec} $devices {
-        lassign $spec width fingers terminals
-        set cell [device_cell $kind $width $fingers]
+    foreach spec $devices {
+        lassign $spec width fingers length drain gate source
+        set cell [device_cell $kind $width $fingers $length]
         lassign [dict get $device($cell) diffusion] dx1 dy1 dx2 dy2
         lassign [dict get $device($cell) pads] px1 py1 px2 py2
         set ox [expr {$x - $dx1}]
         set oy [expr {$ring_margin - $py1}]
-        lappend placed [list $cell $ox $oy $terminals]
+        lappend placed [list $cell $ox $oy $drain $gate $source]
         set top [expr {max($top, $oy + $dy2)}]
         set x [expr {$ox + $dx2 + $device_gap + $gate_reach}]
     }
@@ -307,13 +315,12 @@ proc draw_group {kind net devices x0 nets} {
     set y2 [expr {$top + $ring_margin}]
     set ring_name [ring_cell [expr {$kind eq "pfet" ? "n" : "p"}] [expr {$x2 - $x0}] $y2]
     place $ring_name [expr {($x0 + $x2) / 2.0}] [expr {$y2 / 2.0}]
-    stub [dict get $nets $net] [expr {$x0 + 0.7}] 0.0
+    stub $net [expr {$x0 + 0.7}] 0.0
 
     foreach item $placed {
-        lassign $item cell ox oy terminals
+        lassign $item cell ox oy drain gate source
         place $cell $ox $oy
         set data $device($cell)
-        lassign [lmap terminal $terminals {dict get $nets $terminal}] drain gate source
         lassign [dict get $data stripe_y] ty1 ty2
         set ys [expr {$oy + ($ty1 + $ty2) / 2.0}]
         set j 0
@@ -334,7 +341,7 @@ proc draw_group {kind net devices x0 nets} {
 # Top edges at y = 0, below the channel. The top plate leaves on a tab at its left end,
 # the bottom plate on the kit's contact strip at the right.
 
-proc draw_caps {spec x0 nets} {
+proc draw_caps {spec x0} {
     global mim cap_gap
     lassign $spec width length units top_net bottom_net
     set column [expr {min($units, 2)}]
@@ -351,16 +358,66 @@ proc draw_caps {spec x0 nets} {
         set oy [expr {-$by2}]
         place $cell $ox $oy
         rect m4 [expr {$ox + $plate_x1}] [expr {$oy + $plate_top - 1.0}] [expr {$ox + $plate_x2}] 0.6
-        link [dict get $nets $top_net] [expr {$ox + ($plate_x1 + $plate_x2) / 2.0}] 0.6 m4 \
+        link $top_net [expr {$ox + ($plate_x1 + $plate_x2) / 2.0}] 0.6 m4 \
             [expr {$plate_x2 - $plate_x1}]
         rect m4 [expr {$ox + $sx1}] [expr {$oy + $strip_top - 0.5}] [expr {$ox + $sx2}] 0.6
         set tab_x1 [expr {$ox + $sx1 - 1.0}]
         set tab_x2 [expr {$ox + $sx2}]
         rect m4 $tab_x1 0.6 $tab_x2 1.2
-        link [dict get $nets $bottom_net] [expr {($tab_x1 + $tab_x2) / 2.0}] 0.6 m4 [expr {$tab_x2 - $tab_x1}]
+        link $bottom_net [expr {($tab_x1 + $tab_x2) / 2.0}] 0.6 m4 [expr {$tab_x2 - $tab_x1}]
         set x [expr {$x + $bx2 - $bx1 + $cap_gap}]
     }
     return [expr {$x - $cap_gap}]
+}
+
+# CHAIN TO COLUMNS
+# Each column holds the groups of one instance, or of several that share a well, with their
+# nets resolved, and the capacitor groups that go below them.
+
+proc resolve {devices nets} {
+    global gate_length
+    set resolved {}
+    foreach {name spec} $devices {
+        lassign $spec width fingers terminals length
+        if {$length eq ""} {
+            set length $gate_length
+        }
+        lappend resolved [list $width $fingers $length {*}[lmap terminal $terminals {dict get $nets $terminal}]]
+    }
+    return $resolved
+}
+
+set columns {}
+foreach {instance type actual} $chain {
+    set nets {}
+    foreach port [dict get $cell_types $type ports] net $actual {
+        dict set nets $port $net
+    }
+    set groups {}
+    foreach {well devices} [dict get $cell_types $type wells] {
+        lappend groups [list pfet [dict get $nets $well] [resolve $devices $nets]]
+    }
+    set substrate [dict get $cell_types $type substrate]
+    if {[llength $substrate]} {
+        lappend groups [list nfet [dict get $nets vss] [resolve $substrate $nets]]
+    }
+    set caps {}
+    foreach spec [dict get $cell_types $type caps] {
+        lassign $spec width length units top bottom
+        lappend caps [list $width $length $units [dict get $nets $top] [dict get $nets $bottom]]
+    }
+
+    if {[llength $columns]} {
+        lassign [lindex $columns end] last_groups last_caps
+        lassign [lindex $last_groups end] last_kind last_net last_devices
+        lassign [lindex $groups 0] kind net devices
+        if {$kind eq $last_kind && $net eq $last_net} {
+            lset last_groups end 2 [concat $last_devices $devices]
+            lset columns end [list [concat $last_groups [lrange $groups 1 end]] [concat $last_caps $caps]]
+            continue
+        }
+    }
+    lappend columns [list $groups $caps]
 }
 
 # BUILD
@@ -370,30 +427,24 @@ load $editing
 set editing pump
 load $editing
 
-# capacitors in the top cell, device groups in the device row, cell by cell
+# capacitors in the top cell, device groups in the device row, column by column
 set x 0.0
-foreach {instance type actual} $chain {
-    set nets {}
-    foreach port [dict get $cell_types $type ports] net $actual {
-        dict set nets $port $net
-    }
+foreach column $columns {
+    lassign $column groups caps
     set editing pump
     load $editing
     set right $x
-    foreach spec [dict get $cell_types $type caps] {
-        set right [expr {[draw_caps $spec $right $nets] + $cap_gap}]
+    foreach spec $caps {
+        set right [expr {[draw_caps $spec $right] + $cap_gap}]
     }
     set caps_right [expr {$right - $cap_gap}]
 
     set editing sonrise_pump_devices
     load $editing
     set right $x
-    foreach {net devices} [dict get $cell_types $type wells] {
-        set right [expr {[draw_group pfet $net $devices $right $nets] + $well_gap}]
-    }
-    set substrate [dict get $cell_types $type substrate]
-    if {[llength $substrate]} {
-        set right [expr {[draw_group nfet vss $substrate $right $nets] + $well_gap}]
+    foreach group $groups {
+        lassign $group kind net devices
+        set right [expr {[draw_group $kind $net $devices $right] + $well_gap}]
     }
     set x [expr {max($caps_right, $right - $well_gap) + $cell_gap}]
 }
