@@ -22,12 +22,11 @@ vhold hold 0 6.0
 rhold vout hold 1
 
 * near the periodic state, so a few microseconds settle it
-.ic v(vout)=6.0 v(xdut.n1)={vdd} v(xdut.gate1)={vdd} v(xdut.mid1)={vdd+0.5} v(xdut.well1)={vdd+2}
-+ v(xdut.n2)={vdd-1} v(xdut.gate2)={vdd+1.1} v(xdut.mid2)={vdd} v(xdut.well2)=6.0
-+ v(xdut.n3)={vdd+2} v(xdut.gate3)={vdd+2} v(xdut.mid3)={vdd+2} v(xdut.well3)=6.1
-+ v(xdut.gate4)=6.0 v(xdut.mid4)=6.0 v(xdut.well4)=8
-+ v(xdut.w1)=6.1 v(xdut.gatew1)=6.1 v(xdut.wellw1)=6.5 v(xdut.bwellw1)=6.1
-+ v(xdut.w2)=8 v(xdut.gatew2)=8 v(xdut.wellw2)=8 v(xdut.bwellw2)=8
+.ic v(vout)=6.0 v(xdut.n1)={vdd} v(xdut.gate1)={vdd}
++ v(xdut.n2)={vdd+1} v(xdut.gate2)={vdd+1}
++ v(xdut.n3)={vdd+2} v(xdut.gate3)={vdd+2} v(xdut.gate4)=6.0
++ v(xdut.w1)=6.1 v(xdut.gatew1)=6.1 v(xdut.w2)=7.5 v(xdut.gatew2)=7.5
++ v(xdut.wellw)=9 v(xdut.gateh)=9
 
 .save v(vout) i(vhold)
 .tran 1n 6u uic
