@@ -61,30 +61,32 @@ set cell_types {
         wells {
             well {
                 xms {4 1 {b gate a}}
-                xmb {4 1 {gate bg b}}
+                xmb {8 1 {gate bg b}}
             }
         }
         substrate {}
         caps {
             {7 7 1 gate phis}
+            {7 7 1 gate phi}
             {10 10 1 b phi}
         }
     }
     pump_hold {
-        ports {w2 phis well gate vss}
+        ports {w2 phis park well gate}
         wells {
             well {
                 xhold {2 1 {well gate w2}}
-                xpark {1 1 {gate w2 well}}
+                xpark {1 1 {gate park well}}
             }
         }
         substrate {}
         caps {
-            {6 6 1 gate phis}
-            {12 12 1 well vss}
+            {7 7 1 gate phis}
+            {5 5 1 gate w2}
+            {7 7 1 well w2}
         }
     }
-    pump_bleed {
+    pump_release {
         ports {high low well t1 t2 t3}
         wells {
             well {
@@ -92,6 +94,21 @@ set cell_types {
                 xd2 {1 1 {t1 t2 t2} 2}
                 xd3 {1 1 {t2 t3 t3} 2}
                 xd4 {1 1 {t3 low low} 2}
+            }
+        }
+        substrate {}
+        caps {}
+    }
+    pump_bleed {
+        ports {high low well t1 t2 t3 t4 t5}
+        wells {
+            well {
+                xd1 {1 1 {high t1 t1} 2}
+                xd2 {1 1 {t1 t2 t2} 2}
+                xd3 {1 1 {t2 t3 t3} 2}
+                xd4 {1 1 {t3 t4 t4} 2}
+                xd5 {1 1 {t4 t5 t5} 2}
+                xd6 {1 1 {t5 low low} 2}
             }
         }
         substrate {}
@@ -110,10 +127,10 @@ set chain {
     xcell4   pump_output {n3 vout phi1s n3 gate4 w2 vss}
     xwell1   pump_well   {n3 w1 phi2 phi1s n3 gatew1 wellw vss}
     xwell2   pump_well   {w1 w2 phi1 phi2s w1 gatew2 wellw vss}
-    xhold    pump_hold   {w2 phi1s wellw gateh vss}
-    xrelease pump_bleed  {wellw w2 wellw r1 r2 r3}
-    xbleed1  pump_bleed  {w1 n3 wellw b1t1 b1t2 b1t3}
-    xbleed2  pump_bleed  {w2 w1 wellw b2t1 b2t2 b2t3}
+    xhold    pump_hold    {w2 phi1s gatew2 wellw gateh}
+    xrelease pump_release {wellw w2 wellw r1 r2 r3}
+    xbleed1  pump_bleed   {w1 n3 wellw b1t1 b1t2 b1t3 b1t4 b1t5}
+    xbleed2  pump_bleed   {w2 w1 wellw b2t1 b2t2 b2t3 b2t4 b2t5}
 }
 
 set ports {vbat vss phi1 phi2 phi1s phi2s sw1 vout}

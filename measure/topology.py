@@ -18,6 +18,9 @@ DEVICES = (
     ("mb2", "p", "gate2", "n1", "n2", "w1"),
     ("mb3", "p", "gate3", "n2", "n3", "w2"),
     ("mb4", "p", "gate4", "n3", "vout", "w2"),
+    ("rep4", "p", "gate4", "gate4", "n3", "w2"),
+    ("sink4", "n", "gate4", "limbias", "0", "0"),
+    ("diode4", "n", "limbias", "limbias", "0", "0"),
     ("mbw1", "p", "gatew1", "n3", "w1", "wellw"),
     ("mbw2", "p", "gatew2", "w1", "w2", "wellw"),
 

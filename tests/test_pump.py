@@ -27,12 +27,12 @@ def test_regulation_quiet_stress(tmp_path, run):
     assert code == 0
     assert figures["well_forward_max"] == pytest.approx(-0.3)
     assert figures["pdiff_forward_max"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["stress_vgs_max"] == pytest.approx(4.0)
+    assert figures["stress_vgs_max"] == pytest.approx(4.3)   # park, the well over gatew2
     assert figures["stress_vds_max"] == pytest.approx(4.0)
     assert figures["stress_junction_max"] == pytest.approx(6.3)  # clamp on n3 over the substrate
     assert figures["w2_peak"] == pytest.approx(7.0)
     assert "worst well_forward_max: msw2 at w2" in out
-    assert "worst stress_vgs_max: msw2 " in out
+    assert "worst stress_vgs_max: park " in out
     assert "worst stress_vds_max: mbw2 " in out
     assert "worst stress_junction_max: cl3 " in out
 
@@ -399,20 +399,20 @@ def test_free_running_figures():
     record = {"time": time, "vbat": np.full_like(time, helpers.VBAT), "vout": np.full_like(time, 6.0)}
     record.update(helpers.quiet_nodes(time, record))
     record["gate3"] = dip(record["gate3"], time, 5.0e-6, 20e-9, 0.0)       # before the window
-    record["gatew2"] = dip(record["gatew2"], time, 8.0e-6, 20e-9, 1.6)
+    record["gatew1"] = dip(record["gatew1"], time, 8.0e-6, 20e-9, 1.1)
     record["n1"] = dip(record["n1"], time, 9.0e-6, 20e-9, 6.5)
     result = pump.free_running(record, 7e-6, 10e-6)
     assert result.figures == {
         "free_well_forward_max": pytest.approx(0.2),    # ms1 drain n1 over its well n3
         "free_pdiff_max": pytest.approx(0.2),
-        "free_vgs_max": pytest.approx(5.4),              # msw2, w2 over gatew2
-        "free_vds_max": pytest.approx(5.4),              # mbw2, w2 to gatew2
+        "free_vgs_max": pytest.approx(5.4),              # msw1, w1 over gatew1
+        "free_vds_max": pytest.approx(5.4),              # mbw1, w1 to gatew1
         "free_junction_max": pytest.approx(6.5),         # clamp on n1 over the substrate
     }
     notes = "\n".join(result.notes)
     assert "worst free_well_forward_max: ms1 at n1, 9.0000 us" in notes
-    assert "worst free_vgs_max: msw2 at 8.0000 us" in notes
-    assert "worst free_vds_max: mbw2 at 8.0000 us" in notes
+    assert "worst free_vgs_max: msw1 at 8.0000 us" in notes
+    assert "worst free_vds_max: mbw1 at 8.0000 us" in notes
     assert "worst free_junction_max: cl1 at 9.0000 us" in notes
 
 
