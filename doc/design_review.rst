@@ -274,19 +274,84 @@ and start-up copies with cell 1's couplings moved), and found three cases.
        and 7.43 V (ff_hot). Leaving free-running at 2.5 V, w1 stays 1.9 V above vout for about
        24 us and kd3 sees 7.14 V.
      - device damage after a disable or a mode change
-     - Open. No bench starts from the state that a long disable leaves, and no row judges it.
-       Listed as ``well_cell_stranded``.
-     - ``signoff/pending``
+     - Fixed in the chain with wells from the chain. No gate sits between vout and w1, and w1, w2
+       and the held well have diode bleeds. The start-up bench starts from the state of a long
+       disable, and a re-enable bench from a short one.
+     - ``stress_gate_startup``, the re-enable rows
    * - n3 falls to -1.24 V (tt) and -1.21 V (ff_hot) at every phi1 fall during start-up, until
        vout passes about 2.1 V, and the same edge pulls well1 0.8 V under vbat. Cell 1's follow and
        lift couplings and kd1 each pull well1 down, and kd1's gate (n1) does not hold it off.
      - substrate injection in start-up, blocks ``well_forward_startup``
-     - Open. No row judges an n+ node below vss. The well1 part is in ``well_forward_startup`` and
-       ``well_pdiff_startup``. Listed as ``n3_below_ground_startup``.
-     - ``signoff/pending``
+     - The current-limited output switch keeps n3 up in start-up, and the n+ rows judge every n+
+       diffusion of the pump. Cell 1's well is n3 itself now.
+     - ``nplus_startup``, ``well_forward_startup``
    * - Free-running at 2.5 V and 30 uA, kd3 sees 5.74 V (w1 at 10.06 V against n2 at 4.32 V),
        inside the region where reg_en may be low, and the agreement bench prints only the peak of
        w2.
      - device damage in the free-running mode
-     - Open. Listed as ``free_running_keeper_stress``.
-     - ``signoff/pending``
+     - Fixed by removal: the chain keeps no keeper. The agreement bench judges every 5 V device
+       of the pump free-running.
+     - ``free_running_gate``, ``free_running_drain``, ``free_running_junction``
+
+Review of the landed keeper pump and of the plan's revision 3
+-------------------------------------------------------------
+
+The landed pump with keepers, the limiter and the measurements were reviewed by reading the
+netlists and rows, by a clean-clone CI run and by whole-circuit runs of the review's own; the
+plan's revision 3 was then read by a further reviewer, who read back the waveforms of a lever
+check and ran one DC sweep. The limiter's cases (20, 21, 25) and the model's (22, 23) are left
+for the limiter and model work and are not in this table. Numbers are the plan's design-review
+numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 17: the wells of cells 2 to 4 were referenced to the regulated output, so n2 stood 0.54 to
+       0.60 V above cell 3's well at ff_hot with no load at every burst start.
+     - blocks ``well_forward``, ``well_pdiff``
+     - Fixed. The well cells branch from n3 and continue the chain, and every switch well is
+       tied straight to n3, w1, w2 or w2. The keepers and couplings are gone.
+     - ``well_forward``, ``well_pdiff``, both loads, three corners
+   * - 18: in start-up the output cell pins n3 to the discharged output, so every node taken from
+       n3 is low and cells 1 and 2 stand 1.1 V forward until vout passes about 5.7 V.
+     - blocks ``well_forward_startup``
+     - Partly fixed. The output switch is a current source while phi1 is high (a replica from n3
+       and 3.7 uA from phi1). At tt the forward bias is confined to the first 12 us after enable,
+       while the chain builds up, and is 1.13 V there. Start-up takes 50.7 us at tt.
+     - ``well_forward_startup``, ``well_pdiff_startup``, listed in ``signoff/pending``
+   * - 19: a long disable strands w1, and the re-enable puts 7.2 to 7.4 V on 5 V gates; the start-up
+       bench started from a state no disable leaves; n3 went to -1.24 V in start-up.
+     - device damage after a disable
+     - Fixed in the netlist: no gate sits between vout and w1 any longer, and diode bleeds let
+       w1, w2 and the held well down once they stand six (four) thresholds above the node below.
+       The start-up bench starts from the state of a long disable and a re-enable bench from a
+       short one, and the n+ rows judge every n+ diffusion of the pump below vss.
+     - ``stress_gate_startup``, ``nplus_startup``, the re-enable rows
+   * - 24: the keepers' gates stayed on n1 and n2 while their channels moved to w1 and w2.
+     - device damage at every corner
+     - Fixed by removal. The chain keeps no keeper, and the stress rows cover every 5 V device of
+       the pump, the hold and the bleeds included, free-running too.
+     - ``stress_gate``, ``stress_gate_startup``, ``free_running_gate``
+   * - 26: the unloaded well cells step by their full swing, so cell 3's source sits 2.9 V under its
+       well at ss_cold and its on-resistance reads about 2.4 kOhm.
+     - degrades capability at ss_cold
+     - Partly fixed. The well-cell capacitors are 0.2 pF, about the node's own capacitance; cell 3
+       reads 1.7 kOhm at ss_cold in the switch bench (2.5 kOhm with 0.5 pF). A larger boost did
+       not help. Capability at ss_cold is 74.4 uA.
+     - ``switch_on_resistance`` (listed), ``capability``
+   * - 27: in start-up the well cells' own wells trail, and n3 goes to -1.26 V.
+     - blocks the start-up well rows
+     - Fixed in principle. The well cells share one well that holds the peak of w2 through a
+       switch open only in the phi1 window and is coupled to w2 by a third of each step. n3 no
+       longer falls far under vss, because the current-limited output switch keeps it up.
+     - ``well_pdiff_startup``, ``nplus_startup``
+   * - 28: a resistance stalls the output at ss_cold, and a short window carries w2 past 13.5 V.
+     - blocks the start-up rows or the w2 limit
+     - A bias-derived current limit in the output cell instead. Four levels were tried and are
+       recorded in the design notes. The start-up bench prints w2's peak and the time to the band.
+     - ``well_forward_startup``, ``highest_node``, ``startup_model``

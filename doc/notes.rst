@@ -138,6 +138,79 @@ named.
   bench) from 40.6 to 41.9 %, both extracted, the earlier figure from a run of commit 9eeea69
   and the later from the sign-off run of d0e225e.
 
+Pump chain with wells from the chain
+------------------------------------
+
+The figures below are from ``signoff sim signoff/sonrise.toml BENCH --schematic`` runs of the
+named bench and corner, with the pump as a schematic, unless a run is named otherwise. The keeper
+revisions above are superseded by this chain.
+
+- The two-ahead nodes of cells 2 to 4 came from the regulated output, so at every burst start n2
+  and n3 stood above them. The well cells now branch from n3 (w1 on phi2, w2 on phi1), and each
+  switch's well is tied straight to n3, w1, w2 and w2. In the first regulation runs of this
+  chain every main switch stayed within 0.05 to 0.15 V of its well at tt and ff_hot, and the
+  worst figures moved to the well cells. The keepers and couplings were removed.
+- The well cells' own well first held the peak of w2 through a device gated by w1. While the
+  clocks are parked w1 stands one well swing under w2, so that device stayed on and let the well
+  down to w2 (8.04 V against a 10.0 V peak at tt, 120 kOhm). Its gate is now coupled to phi1s,
+  so it conducts only inside the phi1 switch window, when w2 is at its peak.
+- Without a capacitor of its own the held well fell 0.77 V when w1 fell 2.2 V at the end of phi2
+  (ss_cold, 4.305 us), through the junctions of the devices on w1, and gatew2 stood 0.67 V above
+  it. A 0.29 pF capacitor to vss fixed that, but with a two-diode release the well then sat only
+  two thresholds over w2 while parked at ff_hot (8.43 V against 9.23 V at the next phi1 edge). The
+  release has four diodes.
+- With the well anchored to vss, the first phi1 edge of every burst lifted w2 0.33 V (tt, no load,
+  24.1023 us) to 0.41 V (ff_hot, 120 kOhm) above the held peak. The clock rail stands at 2.55 V
+  between bursts and sags to 2.26 to 2.43 V within one, so the first step of w2 is taller than
+  the steps whose peak the well holds. The well is now coupled to w2 by 0.1 pF (a third of each
+  step), and the hold gate by 50 fF, so a taller first step overshoots the well by two thirds of
+  the difference only. With that coupling the hold gate stood 0.37 V above the well after phi1
+  fell (ff_hot, 25.5544 us), because its parking device had its gate on w2 and saw less than a
+  threshold. It is now gated by gatew2, which is boosted low in every phi2 window.
+- gatew2 trailed the 0.4 ns fall of w2 by 0.5 V and stood 0.37 to 0.9 V above the well (tt,
+  2.7548 us). Each well cell's gate is now coupled to its own clock by 0.1 pF besides its boost,
+  and its bias transistor is 8 um wide. The same trailing on a rising drain let the switch
+  conduct back and cost w2 about 0.5 V of its step.
+- Bleeds of four diodes from w1 to n3 and from w2 to w1 conduct at ff_hot while pumping, because
+  w1 stands up to a well swing and a clock swing (about 4.3 V) above n3. They have six diodes.
+- With the revision-3 well cells at 0.5 pF, w1 stepped by 2.0 V at ss_cold, cell 3's source sat
+  2.95 V under its well and the switch bench read 2.5 kOhm for cell 3. A 1.06 pF boost capacitor
+  made it 3.2 kOhm, because the bias transistor, in the same well, then parked the gate higher.
+  With 0.2 pF well cells cells 2 and 3 read 0.9 and 1.7 kOhm. ``switch_on_resistance`` stays
+  open (below for the output cell).
+- Free-running into 6.0 V at ff_hot with a plain output switch, n3 fell to 3.47 V at each phi1
+  fall, under the 3.6 V battery that is cell 1's source, and the switch bench read 1.01 V. At
+  3.6 V the stage gain into 6.0 V is 0.8 V against a 2.55 V clock swing, so the chain itself is
+  out of order. With the current-limited output switch below the chain stays at its light-load
+  levels and every switch terminal stays at least 0.53 V inside its well.
+
+Start-up of the chain
+---------------------
+
+The start-up bench at tt, from the bench's initial state of that time (chain a threshold per cell
+under vbat, w1 and w2 near 0 V):
+
+- A plain output switch pins n3 to the discharged output, so n3 falls under vbat at every phi1
+  fall and cell 1's well (n3) stays up to 2.02 V under vbat until vout passes about 5.4 V (2.02 V
+  at tt and ff_hot, 1.89 V at ss_cold; in the band after 21.3, 14.1 and 34.7 us).
+- Output switch as a current source while phi1 is high, its gate held one replica gate voltage
+  under n3 by a 1/80 replica with 5.6 uA from phi1, and a 0.5 pF boost: 1.85 V, and 6.83 V of
+  gate stress, because the boost drove the gate 2.5 V under the replica's level and the replica
+  lifted it back only slowly.
+- A 1/40 replica with 11 uA and a 0.1 pF boost: 1.33 V, gate stress 6.19 V, in the band after
+  35.9 us. The mean output current was about 230 uA, not 140 uA, because the switch's
+  drain-source voltage is several volts while the replica's is one gate voltage, and at
+  L = 0.5 um the channel-length modulation adds half again.
+- 5.7 uA: 1.10 V, gate stress 5.11 V, 45.2 us.
+- 3.7 uA: 1.13 V, gate stress 5.11 V, 50.7 us. The forward bias is confined to the first 12 us
+  (ms1, ms2 and ms3 while the chain builds up from w1 and w2 near 0 V). From 15 us on every switch
+  terminal stays at least 0.19 V inside its well, and from 30 us at least 0.95 V. This limit is
+  kept. At ss_cold and 120 kOhm regulation it costs efficiency (40.4 % against 45.0 %) and
+  enable droop (104 mV against 57 mV), and capability at ss_cold is 74.4 uA.
+- The switch bench reads the output cell as a 10 to 12 kOhm switch at mid-window, because free
+  running into 6.0 V it conducts as the current source it is meant to be (0.13 mA at
+  mid-window). ``switch_on_resistance`` is not a figure of the output cell any longer.
+
 Benches
 -------
 

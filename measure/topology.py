@@ -21,6 +21,7 @@ DEVICES = (
     ("rep4", "p", "gate4", "gate4", "n3", "w2"),
     ("sink4", "n", "gate4", "limbias", "0", "0"),
     ("diode4", "n", "limbias", "limbias", "0", "0"),
+    ("rise4", "n", "limrise", "phi1", "limbias", "0"),
     ("mbw1", "p", "gatew1", "n3", "w1", "wellw"),
     ("mbw2", "p", "gatew2", "w1", "w2", "wellw"),
 

@@ -3,9 +3,10 @@
 Sonrise is a regulated charge pump IP on SKY130. It holds 6.0 V at up to 50 uA from a 2.5 to 3.6 V
 battery, from -40 to 85 C, for the electrode compliance rail of a wearable nerve stimulator. The pump
 is a three-stage Dickson chain whose diodes are pfet_g5v0d10v5 switches. Each switch's n-well is
-driven from the capacitor node two cells ahead, through a keeper that also holds it at the switch's
-own terminals when those are higher, and a bias transistor holds each switch off at zero gate-drain
-voltage. Two small well cells after the output make the wells of the last two switches. A 5 V
+tied to the capacitor node two cells ahead, and a bias transistor holds each switch off at zero
+gate-drain voltage. Two small well cells continue the chain from its last node (n3), so the nodes
+two cells ahead of the last two switches come from the chain itself, and the output switch
+conducts as a current source, so a discharged output cannot pull the chain under the battery. A 5 V
 static CMOS clock generator makes the four phases from one 10 MHz clock, its main clocks swing on a
 rail that a limiter holds at 2.55 V (or at the battery, if lower), and a hysteretic comparator on a
 res_xhigh_po divider skips whole clock cycles to regulate. The pump chain is drawn in Magic and is
@@ -144,13 +145,14 @@ vbat plus five clock swings, near 16 V, a hand estimate that was not simulated.
 - The regulation loop is hysteretic with no linear feedback amplifier, so no stability row applies
   to it. The limiter has a loop, and its phase margin is a row of the limiter's operating-point
   bench (`limiter_loop`, idle and at 600 uA of clock load, three corners).
-- Do not leave the pump disabled while vout is pulled far below 6 V. With the clocks parked
-  nothing discharges the first well cell's output (w1), so after a long disable its 5 V devices
-  see up to 5.7 V gate to channel, and about 7.2 V at the next enable. The same holds for
-  about 24 us after leaving free-running (reg_en low). These cases come from scratch runs of
-  the design review and are listed in `signoff/pending` as `well_cell_stranded`.
-- Free-running at 2.5 V and 30 uA, a keeper in the third cell (kd3) sees 5.74 V, so reg_en low
-  is not safe inside the region given above either (`free_running_keeper_stress`).
+- The well cells' outputs (w1, w2) and their shared well can only be charged by the chain.
+  Diode bleeds let each down to the node below once it stands more than six (the well, four)
+  thresholds above it, so after a disable they follow the collapsing chain but stay a few volts
+  above it. The start-up bench starts from the state that a long disable leaves.
+- While phi1 is high the output switch is a current source of about 0.15 mA, set by a replica and
+  a 3.7 uA reference taken from phi1. A discharged output therefore charges at about 100 to
+  150 uA, and start-up at full load takes longer than a plain switch would (start-up bench). The
+  same limit caps the pump's output at 6.0 V with regulation off (capability bench).
 - The comparator wakes in 41 to 93 ns (comparison bench of the sign-off run, schematic) and the clock generator skips
   the first two cycles after enable, so the first burst follows en by about 200 ns.
 - The limiter's rail capacitor (150 pF) keeps its charge through a short disable, so a re-enable
@@ -180,8 +182,8 @@ Sign-off applies four planted faults, each a patch in `tests/faults/` that is ap
 and expects a named check to fail with it: the clock generator's hold after enable dropped
 (`clock_hold`), the comparator's hysteresis source at half its length (`comparator_hysteresis`),
 two of the four MIM units left out of pump cells 2 and 3 in the schematic and the layout alike,
-which the model's capacitor probe does not see (`model_agreement`), and in the layout the keeper
-xkd of the middle cells strapped to the switch source instead of the node two cells ahead (LVS of
+which the model's capacitor probe does not see (`model_agreement`), and in the layout cell 2's
+well strapped to vout instead of w1, the node two cells ahead in the chain (LVS of
 `signoff/pump.toml`).
 
 ## Running
