@@ -3,6 +3,11 @@
 # {name finger_width fingers {drain gate source}}, with the gate length last where it is not
 # the usual one. The substrate group lists its nfets alike.
 # A capacitor group is {width length units top bottom}, with units 1 or even.
+# A resistor group, where there is one, lists xhigh_po_0p35 resistors as
+# {name {length segments {end end}}}, drawn as equal segments in series in the substrate.
+# A segment's length must be a multiple of 0.01 um, because the generator draws half of it on
+# each side of the centre. The output cell's resistor is cut into ten so that it stands about as
+# tall as the switch, and the end contacts of the nine extra segments add about 1 % to its value.
 # Groups are placed left to right in the order written.
 
 set cell_types {
@@ -43,17 +48,24 @@ set cell_types {
         }
     }
     pump_output {
-        ports {a b phis bg gate well vss}
+        ports {a b phi phis bg gate bias well vss}
         wells {
             well {
                 xms {10 4 {b gate a}}
                 xmb {6 1 {gate bg b}}
+                xrep {1 1 {gate gate a}}
             }
         }
-        substrate {}
+        substrate {
+            xsink {2 1 {gate bias vss} 1}
+            xdiode {2 1 {bias bias vss} 1}
+        }
+        resistors {
+            xref {75 10 {phi bias}}
+        }
         caps {
             {35 36 4 b vss}
-            {16 16 1 gate phis}
+            {7 7 1 gate phis}
         }
     }
     pump_well {
@@ -124,7 +136,7 @@ set chain {
     xcell1   pump_first  {vbat n1 phi1 sw1 phi2s bias1 gate1 n3 vss}
     xcell2   pump_cell   {n1 n2 phi2 phi1s n1 gate2 w1 vbat vss}
     xcell3   pump_cell   {n2 n3 phi1 phi2s n2 gate3 w2 vbat vss}
-    xcell4   pump_output {n3 vout phi1s n3 gate4 w2 vss}
+    xcell4   pump_output {n3 vout phi1 phi1s n3 gate4 limbias w2 vss}
     xwell1   pump_well   {n3 w1 phi2 phi1s n3 gatew1 wellw vss}
     xwell2   pump_well   {w1 w2 phi1 phi2s w1 gatew2 wellw vss}
     xhold    pump_hold    {w2 phi1s gatew2 wellw gateh}
@@ -292,6 +304,46 @@ proc mim_cell {width length units} {
     return $name
 }
 
+# The generator draws the segments side by side with metal1 over each end contact. They are
+# joined here top and bottom in turn, so the first segment's lower end is the first terminal.
+proc resistor_cell {length segments} {
+    global resistor editing
+    set name [string map {. p} "sonrise_xres_l${length}_n${segments}"]
+    if {![open_cell resistor $name]} {
+        return $name
+    }
+    set generator sky130::sky130_fd_pr__res_xhigh_po_0p35
+    ${generator}_draw [dict merge [${generator}_defaults] \
+        [list l [expr {double($length) / $segments}] nx $segments guard 0]]
+    lassign [cell_bbox] x1 y1 x2 y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    lassign [probe m1 $x1 $yc $x2 $y2] mx1 top_low mx2 top_high
+    lassign [probe m1 $x1 $y1 $x2 $yc] - bottom_low - bottom_high
+    lassign [probe m1 $mx1 $top_low [expr {$mx1 + 0.4}] $top_high] - - first -
+    set stripe_width [expr {$first - $mx1}]
+    set pitch [expr {$segments > 1 ? ($mx2 - $mx1 - $stripe_width) / ($segments - 1) : 0}]
+
+    # series straps
+    for {set j 0} {$j < $segments - 1} {incr j} {
+        set sx1 [expr {$mx1 + $j * $pitch}]
+        set sx2 [expr {$sx1 + $pitch + $stripe_width}]
+        if {$j % 2} {
+            rect m1 $sx1 $bottom_low $sx2 [expr {$bottom_low + 0.4}]
+        } else {
+            rect m1 $sx1 [expr {$top_high - 0.4}] $sx2 $top_high
+        }
+    }
+
+    set bottom [expr {($bottom_low + $bottom_high) / 2.0}]
+    set top [expr {($top_low + $top_high) / 2.0}]
+    set last [expr {$segments % 2 ? $top : $bottom}]
+    set ends [list [list [expr {$mx1 + $stripe_width / 2.0}] $bottom] \
+        [list [expr {$mx2 - $stripe_width / 2.0}] $last]]
+    set resistor($name) [dict create bbox [list $x1 $y1 $x2 $y2] ends $ends]
+    load $editing
+    return $name
+}
+
 # CONNECTIONS
 # Every terminal reaches its net's metal3 track in the channel, devices from above on
 # metal2 stubs and capacitors from below on metal4 tabs.
@@ -350,6 +402,40 @@ proc draw_group {kind net devices x0} {
         set xg [expr {$ox + $dx1 - $gate_reach}]
         rect m1 [expr {$xg - 0.18}] [expr {$oy + $py1}] [expr {$ox + $px2}] [expr {$oy + $py2}]
         stub $gate $xg [expr {$oy + ($py1 + $py2) / 2.0}]
+    }
+    return $x2
+}
+
+# RESISTOR GROUPS
+# Placed like a substrate group, in a ring of their own that ties the resistor bodies to vss.
+
+proc draw_resistors {net resistors x0} {
+    global resistor device_gap ring_margin
+    set x [expr {$x0 + $ring_margin}]
+    set top 0.0
+    set placed {}
+    foreach spec $resistors {
+        lassign $spec length segments end_a end_b
+        set cell [resistor_cell $length $segments]
+        lassign [dict get $resistor($cell) bbox] bx1 by1 bx2 by2
+        set ox [expr {$x - $bx1}]
+        set oy [expr {$ring_margin - $by1}]
+        lappend placed [list $cell $ox $oy $end_a $end_b]
+        set top [expr {max($top, $oy + $by2)}]
+        set x [expr {$ox + $bx2 + $device_gap}]
+    }
+    set x2 [expr {$x - $device_gap + $ring_margin}]
+    set y2 [expr {$top + $ring_margin}]
+    place [ring_cell p [expr {$x2 - $x0}] $y2] [expr {($x0 + $x2) / 2.0}] [expr {$y2 / 2.0}]
+    stub $net [expr {$x0 + 0.7}] 0.0
+
+    foreach item $placed {
+        lassign $item cell ox oy end_a end_b
+        place $cell $ox $oy
+        foreach end [dict get $resistor($cell) ends] terminal [list $end_a $end_b] {
+            lassign $end xe ye
+            stub $terminal [expr {$ox + $xe}] [expr {$oy + $ye}]
+        }
     }
     return $x2
 }
@@ -418,6 +504,14 @@ foreach {instance type actual} $chain {
     if {[llength $substrate]} {
         lappend groups [list nfet [dict get $nets vss] [resolve $substrate $nets]]
     }
+    if {[dict exists $cell_types $type resistors]} {
+        set resistors {}
+        foreach {name spec} [dict get $cell_types $type resistors] {
+            lassign $spec length segments ends
+            lappend resistors [list $length $segments {*}[lmap end $ends {dict get $nets $end}]]
+        }
+        lappend groups [list res [dict get $nets vss] $resistors]
+    }
     set caps {}
     foreach spec [dict get $cell_types $type caps] {
         lassign $spec width length units top bottom
@@ -461,7 +555,11 @@ foreach column $columns {
     set right $x
     foreach group $groups {
         lassign $group kind net devices
-        set right [expr {[draw_group $kind $net $devices $right] + $well_gap}]
+        if {$kind eq "res"} {
+            set right [expr {[draw_resistors $net $devices $right] + $well_gap}]
+        } else {
+            set right [expr {[draw_group $kind $net $devices $right] + $well_gap}]
+        }
     }
     set x [expr {max($caps_right, $right - $well_gap) + $cell_gap}]
 }
