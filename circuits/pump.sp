@@ -50,7 +50,7 @@ xrep gate gate a well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xsink gate bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref phi bias vss sky130_fd_pr__res_xhigh_po_0p35 l=110   ; 650 kOhm, 2.5 uA from a 2.55 V phi1
-xrise b rise vss sky130_fd_pr__res_xhigh_po_0p35 l=215   ; 1.3 MOhm, another 4 uA at 6.0 V
+xrise b rise vss sky130_fd_pr__res_xhigh_po_0p35 l=150   ; 0.9 MOhm, another 5.5 uA at 6.0 V
 xgate rise phi bias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc2 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
@@ -60,14 +60,18 @@ xc4 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 
 * WELL CELL
 * Pumps a well bias only, so it carries no load. Both well cells sit in one well that holds the
-* peak of w2. The gate is coupled to the cell's own clock as well as boosted, so it follows the
-* drain's 0.4 ns steps more closely instead of trailing them by half a volt, which would let the switch
-* conduct back on a rising drain and leave the gate's p+ above the well on a falling one.
+* peak of w2. The gate is coupled to the cell's own clock as well as boosted, so it trails the
+* drain's 0.4 ns steps by less, which would let the switch conduct back on a rising drain and
+* leave the gate's p+ above the well on a falling one. xmb parks the gate only once the drain
+* stands above the source, so a gate left low (at power-up, or pumped down through its own p+)
+* would keep the switch on in both phases for good. xlift lets it up to a threshold under the
+* drain, and the cell then pumps again.
 .subckt pump_well a b phi phis bg gate well vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF, so the boost still takes about 60 % of the switch clock's swing at ss_cold
-xcf gate phi sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF, the gate moves with about a third of the clock step
+xlift gate gate b well sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; about 1 uA at a volt past threshold, a few per cent of the boost over a window
+xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF
+xcf gate phi sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF, the gate moves with about half of the clock step
 xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=10 l=10     ; 0.2 pF, about the well node's own, so the cell steps by about one loaded stage gain at ss_cold
 .ends pump_well
 
@@ -84,7 +88,7 @@ xhold well gate w2 well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 xpark gate park well well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch gate phis sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF, the gate falls by two thirds of the switch clock's swing
 xgt gate w2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF, the gate follows w2 by the same third as the well
-xtrack well w2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF, about half the well's own capacitance
+xtrack well w2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF
 .ends pump_hold
 
 * RELEASE

@@ -23,7 +23,9 @@ DEVICES = (
     ("diode4", "n", "limbias", "limbias", "0", "0"),
     ("rise4", "n", "limrise", "phi1", "limbias", "0"),
     ("mbw1", "p", "gatew1", "n3", "w1", "wellw"),
+    ("lift1", "p", "gatew1", "gatew1", "w1", "wellw"),
     ("mbw2", "p", "gatew2", "w1", "w2", "wellw"),
+    ("lift2", "p", "gatew2", "gatew2", "w2", "wellw"),
 
     # START-UP CLAMPS
     ("cl1", "n", "n1", "vbat", "vbat", "0"),
