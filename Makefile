@@ -2,7 +2,7 @@ CONFIG := signoff/sonrise.toml
 CORNER := tt
 BENCHES := startup regulation capability switch reenable clock comparison ratio model agreement
 
-.PHONY: check test layout picture signoff lock sim crossings $(BENCHES)
+.PHONY: check test layout picture signoff lock sim crossings disabled_state $(BENCHES)
 
 check: layout test signoff
 
@@ -44,6 +44,21 @@ crossings: layout
 	  xargs -P 4 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 \
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
 	@grep -h "^row" build/crossings/*.log
+
+# The states that a short and a long disable leave, at the three corners with the schematic
+# pump, two runs at a time. Not part of CI. The bench is named in a configuration written under
+# build/ rather than in signoff/sonrise.toml, so that signoff run never runs it.
+DISABLED_CORNERS := tt ss_cold ff_hot
+
+disabled_state:
+	@mkdir -p build/disabled_state
+	@printf 'include = "signoff/sonrise.toml"\n\n[[bench]]\nname = "disable_long"\ndeck = "benches/disable_long.sp"\nminutes = 60\n' \
+	  > build/disabled_state/config.toml
+	@for corner in $(DISABLED_CORNERS); do echo $$corner; done | \
+	  xargs -P 2 -n 1 sh -c 'signoff sim build/disabled_state/config.toml disable_long --corner $$0 --schematic \
+	    --samples 0 --out build/disabled_state/$$0 > build/disabled_state/$$0.log 2>&1; echo "$$0: exit $$?"'
+	@for corner in $(DISABLED_CORNERS); do echo "$$corner"; \
+	  grep -h -E "^(short|long)_" build/disabled_state/$$corner/spec/disable_long/*/run.log; done
 
 sim: startup
 
