@@ -46,7 +46,7 @@ crossings: layout
 	@grep -h "^row" build/crossings/*.log
 
 # The states that a short and a long disable leave, at the three corners with the schematic
-# pump, two runs at a time. Not part of CI. The bench is named in a configuration written under
+# pump, two runs at a time, each about 15 minutes. Not part of CI. The bench is named in a configuration written under
 # build/ rather than in signoff/sonrise.toml, so that signoff run never runs it.
 DISABLED_CORNERS := tt ss_cold ff_hot
 
