@@ -35,23 +35,10 @@ xclamp b a a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 .ends pump_first
 
 * OUTPUT CELL
-* While phi1 is high the switch is a current source. A 1/40 replica (xrep) from the same source
-* and well takes the reference current from xsink, so the gate settles one replica gate voltage
-* under n3 whatever the output. From a discharged output a plain switch pins n3 to vout, and the
-* chain, and every well taken from it, falls under vbat until vout passes about 5.4 V. The
-* reference comes from phi1 itself, so it is off while the clocks are parked, and grows with vout
-* through xrise, because the chain stays in order without a limit once vout is within a clock
-* swing of its level. The small boost only speeds the gate to its level.
-.subckt pump_output a b phi phis bg gate bias rise well vss
+.subckt pump_output a b phis bg gate well vss
 xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=3.2 as=4.8 pd=21.6 ps=32.4
 xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF, a kick of about a volt
-xrep gate gate a well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 1/40 of the switch
-xsink gate bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref phi bias vss sky130_fd_pr__res_xhigh_po_0p35 l=110   ; 650 kOhm, 2.5 uA from a 2.55 V phi1
-xrise b rise vss sky130_fd_pr__res_xhigh_po_0p35 l=150   ; 0.9 MOhm, another 5.5 uA at 6.0 V
-xgate rise phi bias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc1 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc2 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
 xc3 b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=36
@@ -122,7 +109,7 @@ xd6 t5 low low well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xcell1 vbat n1 phi1 sw1 phi2s bias1 gate1 n3 vss pump_first
 xcell2 n1 n2 phi2 phi1s n1 gate2 w1 vbat vss pump_cell
 xcell3 n2 n3 phi1 phi2s n2 gate3 w2 vbat vss pump_cell
-xcell4 n3 vout phi1 phi1s n3 gate4 limbias limrise w2 vss pump_output
+xcell4 n3 vout phi1s n3 gate4 w2 vss pump_output
 xwell1 n3 w1 phi2 phi1s n3 gatew1 wellw vss pump_well
 xwell2 w1 w2 phi1 phi2s w1 gatew2 wellw vss pump_well
 xhold w2 phi1s gatew2 wellw gateh pump_hold

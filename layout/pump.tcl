@@ -48,26 +48,17 @@ set cell_types {
         }
     }
     pump_output {
-        ports {a b phi phis bg gate bias rise well vss}
+        ports {a b phis bg gate well vss}
         wells {
             well {
                 xms {10 4 {b gate a}}
                 xmb {6 1 {gate bg b}}
-                xrep {1 1 {gate gate a}}
             }
         }
-        substrate {
-            xsink {2 1 {gate bias vss} 1}
-            xdiode {2 1 {bias bias vss} 1}
-            xgate {1 1 {rise phi bias}}
-        }
-        resistors {
-            xref {110 10 {phi bias}}
-            xrise {150 15 {b rise}}
-        }
+        substrate {}
         caps {
             {35 36 4 b vss}
-            {7 7 1 gate phis}
+            {16 16 1 gate phis}
         }
     }
     pump_well {
@@ -139,7 +130,7 @@ set chain {
     xcell1   pump_first  {vbat n1 phi1 sw1 phi2s bias1 gate1 n3 vss}
     xcell2   pump_cell   {n1 n2 phi2 phi1s n1 gate2 w1 vbat vss}
     xcell3   pump_cell   {n2 n3 phi1 phi2s n2 gate3 w2 vbat vss}
-    xcell4   pump_output {n3 vout phi1 phi1s n3 gate4 limbias limrise w2 vss}
+    xcell4   pump_output {n3 vout phi1s n3 gate4 w2 vss}
     xwell1   pump_well   {n3 w1 phi2 phi1s n3 gatew1 wellw vss}
     xwell2   pump_well   {w1 w2 phi1 phi2s w1 gatew2 wellw vss}
     xhold    pump_hold    {w2 phi1s gatew2 wellw gateh}

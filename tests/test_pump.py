@@ -333,11 +333,11 @@ def test_nplus_quiet_is_zero_at_the_grounded_sources(tmp_path, run):
     assert "worst nplus_below_max: mn1 at vss" in out
 
 
-@pytest.mark.parametrize("first, second, worst", [(0.3, 0.45, "cl1 at n1"), (0.45, 0.3, "sink4 at gate4")])
+@pytest.mark.parametrize("first, second, worst", [(0.3, 0.45, "cl1 at n1"), (0.45, 0.3, "mn1 at gate1")])
 def test_nplus_worst_in_both_orders(tmp_path, run, first, second, worst):
     record = helpers.regulation_record()
     time = record["time"]
-    record["gate4"] = dip(record["gate4"], time, 2.0e-6, 20e-9, -first)
+    record["gate1"] = dip(record["gate1"], time, 2.0e-6, 20e-9, -first)
     record["n1"] = dip(record["n1"], time, 4.0e-6, 20e-9, -second)
     code, figures, out, _ = run("regulation", write_raw(tmp_path / "r.raw", record))
     assert code == 0
@@ -368,8 +368,8 @@ def test_nplus_worst_of_a_table_in_both_orders(first, second, worst):
 
 def test_nplus_without_a_node_fails():
     record = helpers.regulation_record()
-    del record["limbias"]
-    with pytest.raises(pump.MeasureError, match="limbias"):
+    del record["bias1"]
+    with pytest.raises(pump.MeasureError, match="bias1"):
         pump.nplus_below(record, 1e-6, 2e-6)
 
 
