@@ -93,6 +93,8 @@ xd4 t3 low low well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * A well cell's output can only be charged by the chain. Six diodes let it down to the node
 * below once it stands more than six thresholds above. While pumping, w1 stands at most one well
 * swing and one clock swing above n3, and w2 two well swings above w1, about 4.3 V at ff_hot.
+* Both stacks sit in the well on w2, the highest node they touch, because a tap in the held well
+* followed a step of w2 that the well follows by a third only.
 .subckt pump_bleed high low well t1 t2 t3 t4 t5
 xd1 high t1 t1 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2 t1 t2 t2 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,6 +116,6 @@ xwell1 n3 w1 phi2 phi1s n3 gatew1 wellw vss pump_well
 xwell2 w1 w2 phi1 phi2s w1 gatew2 wellw vss pump_well
 xhold w2 phi1s gatew2 wellw gateh pump_hold
 xrelease wellw w2 wellw r1 r2 r3 pump_release
-xbleed1 w1 n3 wellw b1t1 b1t2 b1t3 b1t4 b1t5 pump_bleed
-xbleed2 w2 w1 wellw b2t1 b2t2 b2t3 b2t4 b2t5 pump_bleed
+xbleed1 w1 n3 w2 b1t1 b1t2 b1t3 b1t4 b1t5 pump_bleed
+xbleed2 w2 w1 w2 b2t1 b2t2 b2t3 b2t4 b2t5 pump_bleed
 .ends pump

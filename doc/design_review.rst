@@ -320,18 +320,21 @@ numbering.
    * - 18: in start-up the output cell pins n3 to the discharged output, so every node taken from
        n3 is low and cells 1 and 2 stand 1.1 V forward until vout passes about 5.7 V.
      - blocks ``well_forward_startup``
-     - Partly fixed. The output switch is a current source while phi1 is high (a replica from n3
-       and 3.7 uA from phi1). At tt the forward bias is confined to the first 12 us after enable,
-       while the chain builds up, and is 1.13 V there. Start-up takes 50.7 us at tt.
+     - Open. An output switch limited to a replica current while phi1 is high confined the forward
+       bias to the first 12 us at tt (1.13 V), but near 6.0 V the same limit cost the drawn pump
+       its current at ss_cold (85 to 96 uA against the 95 uA row), and a reference large enough
+       for that row let the chain fall out of order free-running at ff_hot. Six limits are
+       recorded in the design notes; the output switch is a plain boosted switch.
      - ``well_forward_startup``, ``well_pdiff_startup``, listed in ``signoff/pending``
    * - 19: a long disable strands w1, and the re-enable puts 7.2 to 7.4 V on 5 V gates; the start-up
        bench started from a state no disable leaves; n3 went to -1.24 V in start-up.
      - device damage after a disable
      - Fixed in the netlist: no gate sits between vout and w1 any longer, and diode bleeds let
        w1, w2 and the held well down once they stand six (four) thresholds above the node below.
-       The start-up bench starts from the state of a long disable and a re-enable bench from a
-       short one, and the n+ rows judge every n+ diffusion of the pump below vss.
-     - ``stress_gate_startup``, ``nplus_startup``, the re-enable rows
+       The start-up bench starts from the state of a long disable and a re-enable bench
+       (``restart``) from a short one, and the n+ rows judge every n+ diffusion of the pump below
+       vss.
+     - ``stress_gate_startup``, ``nplus_startup``, the restart rows
    * - 24: the keepers' gates stayed on n1 and n2 while their channels moved to w1 and w2.
      - device damage at every corner
      - Fixed by removal. The chain keeps no keeper, and the stress rows cover every 5 V device of
@@ -346,12 +349,13 @@ numbering.
      - ``switch_on_resistance`` (listed), ``capability``
    * - 27: in start-up the well cells' own wells trail, and n3 goes to -1.26 V.
      - blocks the start-up well rows
-     - Fixed in principle. The well cells share one well that holds the peak of w2 through a
-       switch open only in the phi1 window and is coupled to w2 by a third of each step. n3 no
-       longer falls far under vss, because the current-limited output switch keeps it up.
+     - Partly fixed. The well cells share one well that holds the peak of w2 through a switch
+       open only in the phi1 window and coupled to w2. n3 and the clock nodes are judged by the
+       n+ rows.
      - ``well_pdiff_startup``, ``nplus_startup``
    * - 28: a resistance stalls the output at ss_cold, and a short window carries w2 past 13.5 V.
      - blocks the start-up rows or the w2 limit
-     - A bias-derived current limit in the output cell instead. Four levels were tried and are
-       recorded in the design notes. The start-up bench prints w2's peak and the time to the band.
+     - A bias-derived current limit in the output cell was tried at six levels (design notes) and
+       not kept, for the reason in case 18. The start-up bench prints w2's peak and the time to
+       the band.
      - ``well_forward_startup``, ``highest_node``, ``startup_model``

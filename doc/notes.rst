@@ -176,23 +176,21 @@ revisions above are superseded by this chain.
 - With the revision-3 well cells at 0.5 pF, w1 stepped by 2.0 V at ss_cold, cell 3's source sat
   2.95 V under its well and the switch bench read 2.5 kOhm for cell 3. A 1.06 pF boost capacitor
   made it 3.2 kOhm, because the bias transistor, in the same well, then parked the gate higher.
-  With 0.2 pF well cells cells 2 and 3 read 0.9 and 1.7 kOhm. ``switch_on_resistance`` stays
-  open (below for the output cell).
-- Free-running into 6.0 V at ff_hot with a plain output switch, n3 fell to 3.47 V at each phi1
-  fall, under the 3.6 V battery that is cell 1's source, and the switch bench read 1.01 V. At
-  3.6 V the stage gain into 6.0 V is 0.8 V against a 2.55 V clock swing, so the chain itself is
-  out of order. With the current-limited output switch below the chain stays at its light-load
-  levels and every switch terminal stays at least 0.53 V inside its well.
+  With 0.2 pF well cells cells 2 and 3 read 0.9 and 1.7 kOhm. Cells 2 and 3 at 60 um did not
+  raise the drawn pump's current at ss_cold. ``switch_on_resistance`` stays open.
 
 Start-up of the chain
 ---------------------
 
 The start-up bench at tt, from the bench's initial state of that time (chain a threshold per cell
-under vbat, w1 and w2 near 0 V):
+under vbat, w1 and w2 near 0 V), unless named otherwise. Each limit below was a copy of the
+netlist with the output cell changed as described; none of the copies is committed.
 
 - A plain output switch pins n3 to the discharged output, so n3 falls under vbat at every phi1
   fall and cell 1's well (n3) stays up to 2.02 V under vbat until vout passes about 5.4 V (2.02 V
-  at tt and ff_hot, 1.89 V at ss_cold; in the band after 21.3, 14.1 and 34.7 us).
+  at tt and ff_hot, 1.89 V at ss_cold; in the band after 21.3, 14.1 and 34.7 us). From the state
+  of a long disable (``benches/disable_long.sp``) the chain from n3 up keeps its charge, and the
+  same switch reads 1.98 V at tt and 2.02 V at ff_hot.
 - Output switch as a current source while phi1 is high, its gate held one replica gate voltage
   under n3 by a 1/80 replica with 5.6 uA from phi1, and a 0.5 pF boost: 1.85 V, and 6.83 V of
   gate stress, because the boost drove the gate 2.5 V under the replica's level and the replica
@@ -201,15 +199,45 @@ under vbat, w1 and w2 near 0 V):
   35.9 us. The mean output current was about 230 uA, not 140 uA, because the switch's
   drain-source voltage is several volts while the replica's is one gate voltage, and at
   L = 0.5 um the channel-length modulation adds half again.
-- 5.7 uA: 1.10 V, gate stress 5.11 V, 45.2 us.
-- 3.7 uA: 1.13 V, gate stress 5.11 V, 50.7 us. The forward bias is confined to the first 12 us
-  (ms1, ms2 and ms3 while the chain builds up from w1 and w2 near 0 V). From 15 us on every switch
-  terminal stays at least 0.19 V inside its well, and from 30 us at least 0.95 V. This limit is
-  kept. At ss_cold and 120 kOhm regulation it costs efficiency (40.4 % against 45.0 %) and
-  enable droop (104 mV against 57 mV), and capability at ss_cold is 74.4 uA.
-- The switch bench reads the output cell as a 10 to 12 kOhm switch at mid-window, because free
-  running into 6.0 V it conducts as the current source it is meant to be (0.13 mA at
-  mid-window). ``switch_on_resistance`` is not a figure of the output cell any longer.
+- 5.7 uA: 1.10 V, gate stress 5.11 V, 45.2 us at tt, but 70 us at ss_cold, past the bench's 60 us.
+- 3.7 uA: 1.13 V, gate stress 5.11 V, 50.7 us at tt. The forward bias is confined to the first
+  12 us (ms1, ms2 and ms3 while the chain builds up from w1 and w2 near 0 V). From 15 us on every
+  switch terminal stays at least 0.19 V inside its well, and from 30 us at least 0.95 V. At
+  ss_cold the output was at 4.68 V after 60 us.
+- 2.2 uA from phi1 and a second part from vout through 1.3 MOhm, so the limit grows as the output
+  nears its level, where the chain stays in order without one: 1.14 V and 46.6 us at tt, 1.20 V
+  and 33.2 us at ff_hot, 1.15 V and 57.9 us at ss_cold.
+- None of these limits was kept. Near 6.0 V the switch works in triode at the replica's small
+  overdrive, so the drawn pump alone (``pump_block`` bench of ``signoff/pump.toml``) gave 85 to
+  90 uA at ss_cold against its 95 uA row with the limit, and 115.5 uA without it. Raising the
+  part from vout enough to meet that row (540 kOhm, 99.4 uA) let the chain fall out of order
+  again free-running at ff_hot (``switch_well_free_running`` 0.34 V, 0.64 V with 360 kOhm),
+  where the stage gain into 6.0 V is 0.8 V against a 2.55 V clock swing. The limit trades the
+  drawn pump's current at ss_cold against order at ff_hot, and no single reference met both.
+  The well rows of start-up and ``switch_well_free_running`` stay open.
+- Free-running into 6.0 V at ff_hot with the plain switch, n3 falls to 3.47 V at each phi1 fall,
+  under the 3.6 V battery that is cell 1's source, and the switch bench reads 1.01 V. With the
+  limits above it read -0.53 V (3.7 uA) and 0.03 to 0.28 V (with the part from vout).
+- The well cells' follow coupling costs about 7 % of the drawn pump's current at ss_cold (99.4
+  against 92.9 uA in ``pump_block`` runs of the schematic with the limit), and without it gatew2
+  trails the fall of w2 again (``well_pdiff`` 0.79 V at ff_hot and 0.43 V at tt, 120 kOhm). It is
+  kept.
+- Two start-up runs at ss_cold left the w2 cell with its gate near 0.25 V, its switch on in both
+  phases and w2 equal to w1, because the bias transistor parks the gate only once w2 stands above
+  w1. The gate had been pumped down through its own p+ above the well. A long diode (xlift) now
+  lets a gate left low back up to a threshold under the drain.
+
+Clock generator and limiter in whole-circuit runs
+-------------------------------------------------
+
+- Two regulation runs at ff_hot and 120 kOhm (schematic pump, 5.25 us and 21.75 us) showed a phi1
+  pulse of about 5 ns that started 46 ns late in the clock's high half and overlapped the start of
+  phi2. The same decks rerun with more nodes saved did not repeat it, so its cause was not found.
+  Where it falls, it lifts gatew2 0.3 to 0.9 V above the held well.
+- In the first microseconds of a regulation run at ss_cold the main clocks swing only 1.3 to
+  1.7 V, while the limiter brings up its pass gate after en rises, and phi1 dips 0.46 V under vss
+  before each rise (bn1's source in the pump, at 1.81 us). The n+ row of the regulation bench
+  reads that dip.
 
 Benches
 -------

@@ -135,8 +135,8 @@ set chain {
     xwell2   pump_well   {w1 w2 phi1 phi2s w1 gatew2 wellw vss}
     xhold    pump_hold    {w2 phi1s gatew2 wellw gateh}
     xrelease pump_release {wellw w2 wellw r1 r2 r3}
-    xbleed1  pump_bleed   {w1 n3 wellw b1t1 b1t2 b1t3 b1t4 b1t5}
-    xbleed2  pump_bleed   {w2 w1 wellw b2t1 b2t2 b2t3 b2t4 b2t5}
+    xbleed1  pump_bleed   {w1 n3 w2 b1t1 b1t2 b1t3 b1t4 b1t5}
+    xbleed2  pump_bleed   {w2 w1 w2 b2t1 b2t2 b2t3 b2t4 b2t5}
 }
 
 set ports {vbat vss phi1 phi2 phi1s phi2s sw1 vout}

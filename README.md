@@ -5,8 +5,7 @@ battery, from -40 to 85 C, for the electrode compliance rail of a wearable nerve
 is a three-stage Dickson chain whose diodes are pfet_g5v0d10v5 switches. Each switch's n-well is
 tied to the capacitor node two cells ahead, and a bias transistor holds each switch off at zero
 gate-drain voltage. Two small well cells continue the chain from its last node (n3), so the nodes
-two cells ahead of the last two switches come from the chain itself, and the output switch
-conducts as a current source, so a discharged output cannot pull the chain under the battery. A 5 V
+two cells ahead of the last two switches come from the chain itself. A 5 V
 static CMOS clock generator makes the four phases from one 10 MHz clock, its main clocks swing on a
 rail that a limiter holds at 2.55 V (or at the battery, if lower), and a hysteretic comparator on a
 res_xhigh_po divider skips whole clock cycles to regulate. The pump chain is drawn in Magic and is
@@ -149,10 +148,9 @@ vbat plus five clock swings, near 16 V, a hand estimate that was not simulated.
   Diode bleeds let each down to the node below once it stands more than six (the well, four)
   thresholds above it, so after a disable they follow the collapsing chain but stay a few volts
   above it. The start-up bench starts from the state that a long disable leaves.
-- While phi1 is high the output switch is a current source of about 0.15 mA, set by a replica and
-  a 3.7 uA reference taken from phi1. A discharged output therefore charges at about 100 to
-  150 uA, and start-up at full load takes longer than a plain switch would (start-up bench). The
-  same limit caps the pump's output at 6.0 V with regulation off (capability bench).
+- From a discharged output the output switch pins n3 to vout, so the first three switches stand
+  up to about 2 V forward of their wells until vout passes about 5.4 V (start-up bench, listed in
+  `signoff/pending`).
 - The comparator wakes in 41 to 93 ns (comparison bench of the sign-off run, schematic) and the clock generator skips
   the first two cycles after enable, so the first burst follows en by about 200 ns.
 - The limiter's rail capacitor (150 pF) keeps its charge through a short disable, so a re-enable

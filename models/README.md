@@ -55,7 +55,7 @@ climbs from about 0.9 to 2.7 kOhm across the window.
 | Bench | Runs | Figures |
 |---|---|---|
 | model | switch run, comparator ramp and steps, model from the disabled state at 120 kOhm and 1 nF for 200 us | startup_us and every parameter (model_...) |
-| agreement | the same characterisation, the model free-running at 30 uA with 30 pF, the whole circuit for 10 us from the model's output voltage | vout_model_v, vout_transistor_v, error_pct, w2_peak_v, vout_drift_mv |
+| agreement | the same characterisation, the model free-running at 30 uA with 30 pF, the whole circuit for 10 us from the model's output voltage | vout_model_v, vout_transistor_v, error_pct, w2_peak_v, vout_drift_mv, and from the transistor run's last 3 us free_vgs_max, free_vds_max, free_junction_max, free_well_forward_max, free_pdiff_max |
 
 startup_us is the time from en to the last entry into the 5.76 to 6.24 V band, and the output must
 still be inside the band at the end of the run. The transistor run in agreement averages vout over
