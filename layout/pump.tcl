@@ -92,7 +92,7 @@ set cell_types {
             {7 7 1 well w2}
         }
     }
-    pump_release {
+    pump_stack4 {
         ports {high low well t1 t2 t3}
         wells {
             well {
@@ -105,7 +105,7 @@ set cell_types {
         substrate {}
         caps {}
     }
-    pump_bleed {
+    pump_stack6 {
         ports {high low well t1 t2 t3 t4 t5}
         wells {
             well {
@@ -134,9 +134,9 @@ set chain {
     xwell1   pump_well   {n3 w1 phi2 phi1s n3 gatew1 wellw vss}
     xwell2   pump_well   {w1 w2 phi1 phi2s w1 gatew2 wellw vss}
     xhold    pump_hold    {w2 phi1s gatew2 wellw gateh}
-    xrelease pump_release {wellw w2 wellw r1 r2 r3}
-    xbleed1  pump_bleed   {w1 n3 w2 b1t1 b1t2 b1t3 b1t4 b1t5}
-    xbleed2  pump_bleed   {w2 w1 w2 b2t1 b2t2 b2t3 b2t4 b2t5}
+    xrelease pump_stack4  {wellw w2 wellw r1 r2 r3}
+    xbleed1  pump_stack4  {w1 n3 w2 b1t1 b1t2 b1t3}
+    xbleed2  pump_stack6  {w2 w1 w2 b2t1 b2t2 b2t3 b2t4 b2t5}
 }
 
 set ports {vbat vss phi1 phi2 phi1s phi2s sw1 vout}
