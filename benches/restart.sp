@@ -39,7 +39,7 @@ rload load 0 {rload}
 + v(xdut.xpump.w2)=7.63 v(xdut.xpump.gatew2)=7.63
 + v(xdut.xpump.wellw)=9.02 v(xdut.xpump.gateh)=9.02
 + v(xdut.xpump.r1)={9.52-0.2*vdd} v(xdut.xpump.r2)={9.95-0.42*vdd} v(xdut.xpump.r3)={8.88-0.24*vdd}
-+ v(xdut.xpump.b1t1)={9.46-0.6*vdd} v(xdut.xpump.b1t2)={7.85-0.37*vdd} v(xdut.xpump.b1t3)=5.65
++ v(xdut.xpump.b1t1)={9.46-0.6*vdd}
 + v(xdut.xpump.b2t1)={9.66-0.38*vdd} v(xdut.xpump.b2t2)={8.44-0.2*vdd} v(xdut.xpump.b2t3)=6.99
 
 .include benches/probes_save.inc

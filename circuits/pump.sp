@@ -82,17 +82,23 @@ xtrack well w2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF
 * A node that the chain can only charge is let down to the node below it through a stack of
 * diodes once it stands more than the stack's thresholds above it. While pumping, the held well
 * stands at most a well swing above w2, w1 at most a well swing and a clock swing (about 4.3 V)
-* above n3, and w2 two well swings above w1. Four diodes from w1 to n3 also cap w1 near 4.5 V
-* above n3 in start-up, where n3 is pinned to the discharged output and mbw1, gated by n3, would
-* otherwise see w1 against n3 (5.9 V at ss_cold with six). The bleed stacks sit in the well on
-* w2, the highest node near them, because a tap in the held well followed a step of w2 that the
-* well follows by a third only.
+* above n3, and w2 two well swings above w1. From w1 to n3 two long diodes let w1 down within a
+* few cycles when n3 is pinned to a discharged output in start-up, where mbw1, gated by n3,
+* otherwise sees w1 against n3 (5.9 V at ss_cold with six diodes, 5.8 V with four, 5.6 V with
+* three). They conduct a few uA in phi2 while pumping, which is charge taken from n3. The bleed
+* stacks sit in the well on w2, the highest node near them, because a tap in the held well
+* followed a step of w2 that the well follows by a third only.
 .subckt pump_stack4 high low well t1 t2 t3
 xd1 high t1 t1 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2 t1 t2 t2 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd3 t2 t3 t3 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4 t3 low low well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pump_stack4
+
+.subckt pump_stack2 high low well t1
+xd1 high t1 t1 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; long, so the stack passes about 10 uA at ff_hot in phi2
+xd2 t1 low low well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pump_stack2
 
 .subckt pump_stack6 high low well t1 t2 t3 t4 t5
 xd1 high t1 t1 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,6 +121,6 @@ xwell1 n3 w1 phi2 phi1s n3 gatew1 wellw vss pump_well
 xwell2 w1 w2 phi1 phi2s w1 gatew2 wellw vss pump_well
 xhold w2 phi1s gatew2 wellw gateh pump_hold
 xrelease wellw w2 wellw r1 r2 r3 pump_stack4
-xbleed1 w1 n3 w2 b1t1 b1t2 b1t3 pump_stack4
+xbleed1 w1 n3 w2 b1t1 pump_stack2
 xbleed2 w2 w1 w2 b2t1 b2t2 b2t3 b2t4 b2t5 pump_stack6
 .ends pump

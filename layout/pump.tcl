@@ -105,6 +105,17 @@ set cell_types {
         substrate {}
         caps {}
     }
+    pump_stack2 {
+        ports {high low well t1}
+        wells {
+            well {
+                xd1 {1 1 {high t1 t1} 4}
+                xd2 {1 1 {t1 low low} 4}
+            }
+        }
+        substrate {}
+        caps {}
+    }
     pump_stack6 {
         ports {high low well t1 t2 t3 t4 t5}
         wells {
@@ -135,7 +146,7 @@ set chain {
     xwell2   pump_well   {w1 w2 phi1 phi2s w1 gatew2 wellw vss}
     xhold    pump_hold    {w2 phi1s gatew2 wellw gateh}
     xrelease pump_stack4  {wellw w2 wellw r1 r2 r3}
-    xbleed1  pump_stack4  {w1 n3 w2 b1t1 b1t2 b1t3}
+    xbleed1  pump_stack2  {w1 n3 w2 b1t1}
     xbleed2  pump_stack6  {w2 w1 w2 b2t1 b2t2 b2t3 b2t4 b2t5}
 }
 
