@@ -66,15 +66,14 @@ xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=10 l=10     ; 0.2 pF, about the well node
 * The well cells' well holds the peak of w2. xhold joins it to w2 only inside the phi1 switch
 * window, when w2 stands at its peak, and xpark ties the hold gate back to the well in every phi2
 * window, when gatew2 is boosted low. The edges of w2 are faster than any device can follow, so
-* xtrack couples the well to w2 and moves it by about a third of each step. A first step after a
-* park, taller than the held one because the clock rail sags in a burst, then overshoots the
-* well by two thirds of the difference only, while gatew2, which trails the fall of w2, stays
-* under the well.
+* xtrack couples the well to w2 and moves it with most of each step, and a first step after a
+* park, taller than the held ones because the clock rail sags in a burst, overshoots it by a
+* small part of the difference. The well has no capacitor to vss for the same reason.
 .subckt pump_hold w2 phis park well gate
 xhold well gate w2 well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpark gate park well well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xch gate phis sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF, the gate falls by two thirds of the switch clock's swing
-xgt gate w2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF, the gate follows w2 by the same third as the well
+xch gate phis sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF, the gate falls by most of the switch clock's swing
+xgt gate w2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 fF, the gate moves with part of each step of w2, so it stays under the well
 xtrack well w2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF
 .ends pump_hold
 
@@ -87,7 +86,7 @@ xtrack well w2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 0.1 pF
 * otherwise sees w1 against n3 (5.9 V at ss_cold with six diodes, 5.8 V with four, 5.6 V with
 * three). They conduct a few uA in phi2 while pumping, which is charge taken from n3. The bleed
 * stacks sit in the well on w2, the highest node near them, because a tap in the held well
-* followed a step of w2 that the well follows by a third only.
+* followed a step of w2 that the well follows only in part.
 .subckt pump_stack4 high low well t1 t2 t3
 xd1 high t1 t1 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2 t1 t2 t2 well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -162,9 +162,11 @@ revisions above are superseded by this chain.
 - With the well anchored to vss, the first phi1 edge of every burst lifted w2 0.33 V (tt, no load,
   24.1023 us) to 0.41 V (ff_hot, 120 kOhm) above the held peak. The clock rail stands at 2.55 V
   between bursts and sags to 2.26 to 2.43 V within one, so the first step of w2 is taller than
-  the steps whose peak the well holds. The well is now coupled to w2 by 0.1 pF (a third of each
-  step), and the hold gate by 50 fF, so a taller first step overshoots the well by two thirds of
-  the difference only. With that coupling the hold gate stood 0.37 V above the well after phi1
+  the steps whose peak the well holds. The well is now coupled to w2 by 0.1 pF and has no
+  capacitor to vss, so it moves with most of each step (1.13 V of a 1.27 V fall at tt, 1.455 us,
+  in a schematic run), and the hold gate is coupled to w2 by 50 fF. A capacitor of 0.2 pF to vss
+  beside the coupling brought the first-step overshoot back (0.34 and 0.39 V at tt and ff_hot).
+  With the coupling the hold gate stood 0.37 V above the well after phi1
   fell (ff_hot, 25.5544 us), because its parking device had its gate on w2 and saw less than a
   threshold. It is now gated by gatew2, which is boosted low in every phi2 window.
 - gatew2 trailed the 0.4 ns fall of w2 by 0.5 V and stood 0.37 to 0.9 V above the well (tt,
@@ -172,7 +174,23 @@ revisions above are superseded by this chain.
   and its bias transistor is 8 um wide. The same trailing on a rising drain let the switch
   conduct back and cost w2 about 0.5 V of its step.
 - Bleeds of four diodes from w1 to n3 and from w2 to w1 conduct at ff_hot while pumping, because
-  w1 stands up to a well swing and a clock swing (about 4.3 V) above n3. They have six diodes.
+  w1 stands up to a well swing and a clock swing (about 4.3 V) above n3, and were made six
+  diodes long. In the ``.ci/run`` of f2a65e8 (extracted pump, stopped before its end) the first tap of each stack stood
+  0.35 to 0.46 V above the held well at tt, because the tap follows a step of w2 that the well
+  follows only in part. In a well of their own on their top node the stack from w1 to n3 put
+  n3 0.67 to 0.86 V above w1 while n3 charges w1 in phi1, so both stacks sit in the well on w2.
+  In that run mbw1, gated by n3, saw 5.89 V at ss_cold and 5.64 V at tt in start-up and at the
+  re-enable, because the output pins n3 low while w1 keeps its charge. The stack from w1 to n3
+  was cut to four diodes (5.83 V at ss_cold, extracted), three (5.57 V) and two long ones
+  (4.95 V, schematic; mbw1 no longer the worst device). Two diodes pass a few uA in phi2 while
+  pumping, and the efficiency at ss_cold and 50 uA stayed at 44.9 % in a schematic run.
+- The regulation bench started with en low for 200 ns and left the limiter's pass gate to the
+  operating point with en low, so at ss_cold the rail came back at 1.3 to 1.7 V for the first
+  two bursts, and the second burst, which the ripple row counts, fell to 5.893 V (ripple
+  128 mV in the same run). A short en-low pulse leaves the pass gate where the
+  loop holds it, because the limiter's series switch keeps its charge, so the bench now starts
+  the gate there (vss in dropout at 2.5 V), and a ``signoff sim`` run of the regulation bench at
+  ss_cold and 120 kOhm then gave 52 mV (extracted).
 - With the revision-3 well cells at 0.5 pF, w1 stepped by 2.0 V at ss_cold, cell 3's source sat
   2.95 V under its well and the switch bench read 2.5 kOhm for cell 3. A 1.06 pF boost capacitor
   made it 3.2 kOhm, because the bias transistor, in the same well, then parked the gate higher.
