@@ -30,25 +30,23 @@ simulated from its extraction in every bench.
 
 ## Results
 
-The figures come from one `signoff run signoff/sonrise.toml` of commit cb1e13c on a fresh clone,
-inside a whole `.ci/run` that took 28.9 minutes on eight cores, and the table is that run's
-`spec/table.md`. The plots were drawn from the run of 49bc5ca, whose table is the same. Later
-commits change no circuit. In every bench the pump chain is simulated from its
-extraction (Magic, capacitance only), and the limiter, clock generator, comparator and divider
-from their schematics with junction areas. signoff labels every row "on the schematic", because
-the top level is not drawn.
+The figures come from one `signoff run signoff/sonrise.toml` of commit 45ea226 on a fresh clone,
+inside a whole `.ci/run` that took about 30 minutes on eight cores, and the table is that run's
+`spec/table.md`. Later commits change comments, documents and `signoff/pending` only. In every
+bench the pump chain is simulated from its extraction (Magic, capacitance only), and the
+limiter, clock generator, comparator and divider from their schematics with junction areas.
+signoff labels every row "on the schematic", because the top level is not drawn.
 
-The whole circuit starts up and regulates at every corner. The output stays within 5.92 to
-6.04 V at 0 and 50 uA, also over ten mismatch samples (5.94 to 6.05 V). Steady ripple is 40 to
-106 mV. The supply current with no load is 22 uA at tt, and the efficiency at 2.5 V and 50 uA is
-41.45 to 42.46 %. No 5 V device sees more than 5.14 V gate to channel, regulating or in start-up.
-The comparator decides in 38 to 43 ns with offset sigmas of 0.8 mV. The limiter holds its rail at
-2.550 to 2.559 V (2.52 to 2.59 V over 60 mismatch samples at tt) with at least 66.8 degrees
-of phase margin. The open items are the wells (0.60 V forward at ff_hot with no load, 1.11 to
-1.21 V during start-up, and 0.42 to 0.50 V at the well cells' bias wells), the switch
-on-resistance at ss_cold, the model's agreement at ss_cold (6.7 %), the limiter's start from a
-discharged rail and the three cases of the last design review. Each is listed with its cause in
-`signoff/pending`, and `doc/notes.rst` has the design notes.
+The whole circuit starts up and regulates at every corner. The output stays within 5.968 to
+6.045 V at 0 and 50 uA (5.949 to 6.051 V over the mismatch samples), and every switch terminal stays within 0.16 V of its well and every p+
+diffusion of the pump within 0.22 V while regulating. Steady ripple is 39 to 59 mV. The
+efficiency at 2.5 V and 50 uA is 42.6 to 43.7 %, and no 5 V device sees more than 5.11 V from gate
+to channel. Start-up at full load from the state of a long
+disable takes 16 to 48 us, but until the output passes about 5.4 V the output cell pins n3, which
+is cell 1's well, under the battery, and the first switches stand up to 1.49 V forward of their
+wells; the same holds at a re-enable after a short disable. Those rows, the switch on-resistance
+at ss_cold, the model's agreement at ss_cold and the limiter's cold start are open, each with its
+cause in `signoff/pending`, and `doc/notes.rst` has the design notes.
 
 ![Start-up at the three corners](doc/startup.png)
 
@@ -58,36 +56,48 @@ discharged rail and the three cases of the last design review. Each is listed wi
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after start-up at full load, typical corner alone | at least 5.76, at most 6.24 | 5.9939 | V | tt | 5.9939 | 5.9939 | met on the schematic |
-| Output after start-up at full load | at least 5.76, at most 6.24 | 5.9939 | V | tt | 5.9939 | 5.9989 | met on the schematic |
-| Lowest output, 0 and 50 uA | at least 5.76 | 5.92 | V | ss_cold rload=120k | 5.92 | 5.984 | met on the schematic |
-| Highest output, 0 and 50 uA | at most 6.24 | 6.0407 | V | ff_hot rload=1e12 | 6.0248 | 6.0407 | met on the schematic |
-| Lowest output under mismatch, 0 and 50 uA | at least 5.76 | 5.9384 | V | tt rload=120k sample 8 | 5.9384 | 6.0054 | met on the schematic |
-| Highest output under mismatch, 0 and 50 uA | at most 6.24 | 6.0468 | V | tt rload=120k sample 10 | 5.986 | 6.0468 | met on the schematic |
-| Output ripple peak to peak, 0 and 50 uA | at most 0.12 | 0.10567 | V | ss_cold rload=120k | 0.03961 | 0.10567 | met on the schematic |
-| Largest switch source or drain above its n-well, regulating | at most 0.3 | 0.59511 | V | ff_hot rload=1e12 | 0.20411 | 0.59511 | missed on the schematic |
-| Largest switch source or drain above its n-well, start-up at full load | at most 0.3 | 1.2069 | V | ss_cold | 1.1115 | 1.2069 | missed on the schematic |
-| Power efficiency at 2.5 V and 50 uA | at least 30 | 41.45 | % | ss_cold rload=120k vdd=2.5 | 41.45 | 42.455 | met on the schematic |
-| Power efficiency at 2.5 V and 50 uA, typical | at least 40 | 42.056 | % | tt rload=120k vdd=2.5 | 42.056 | 42.056 | met on the schematic (stretch) |
-| Supply current with no load at 3.0 V, 27 C | at most 40 | 21.661 | uA | tt rload=1e12 | 21.661 | 21.661 | met on the schematic |
-| Output current at 6.0 V with regulation off, 2.5 V, slow, -40 C | at least 70 | 116.93 | uA | ss_cold | 116.93 | 116.93 | met on the schematic (stretch) |
-| Enable to inside the output band at full load (model) | at most 100 | 46.151 | us | ss_cold | 21.751 | 46.151 | met on the schematic |
-| Model against transistors, output voltage, regulation off, 2.5 V, 30 uA | at most 4 | 6.6707 | % | ss_cold vdd=2.5 | 1.4313 | 6.6707 | missed on the schematic |
-| Peak of the last well cell, free-running at 2.5 V and 30 uA | at most 13.5 | 11.737 | V | ff_hot vdd=2.5 | 11.216 | 11.737 | met on the schematic |
-| Change of the transistor output over the last 3 us of the agreement run | at least -20, at most 20 | 29.813 | mV | ss_cold vdd=2.5 | 3.0642 | 29.813 | missed on the schematic |
-| Largest main-switch on-resistance at mid-window, 45 % clock duty | at most 750 | 1472.6 | Ohm | ss_cold | 313.98 | 1472.6 | missed on the schematic |
-| Largest switch terminal above its well, free-running into 6.0 V | at most 0.3 | 0.92112 | V | ff_hot | -0.32974 | 0.92112 | missed on the schematic |
-| Largest switch gate drive, free-running into 6.0 V | at most 5.5 | 4.4672 | V | ff_hot | 2.9969 | 4.4672 | met on the schematic |
-| Largest gate voltage of a 5 V pump device with its channel on, start-up | at most 5.5 | 5.1078 | V | ff_hot | 4.9064 | 5.1078 | met on the schematic |
-| Largest gate voltage of a 5 V pump device with its channel on, regulating | at most 5.5 | 5.1367 | V | ss_cold rload=1e12 | 4.4012 | 5.1367 | met on the schematic |
-| Largest drain to source voltage of a 5 V pump device, regulating | at most 10.5 | 6.1101 | V | ff_hot rload=120k | 4.9715 | 6.1101 | met on the schematic |
-| Largest reverse junction voltage in the pump, regulating | at most 10.5 | 7.6524 | V | ff_hot rload=120k | 7.2488 | 7.6524 | met on the schematic |
-| Largest reverse junction voltage in the pump, start-up | at most 10.5 | 7.7244 | V | ff_hot | 7.2372 | 7.7244 | met on the schematic |
-| Peak of the last well cell, regulating | at most 13.5 | 9.0901 | V | ss_cold rload=1e12 | 8.7846 | 9.0901 | met on the schematic |
-| Largest p+ diffusion above its n-well in the pump, regulating | at most 0.3 | 0.59511 | V | ff_hot rload=1e12 | 0.42057 | 0.59511 | missed on the schematic |
-| Largest p+ diffusion above its n-well in the pump, start-up at full load | at most 0.3 | 1.2069 | V | ss_cold | 1.1115 | 1.2069 | missed on the schematic |
-| Largest mean of a pump well below the node two cells ahead, regulating at 2.5 V and 50 uA | at most 0.3 | -3.2982e-05 | V | ff_hot rload=120k vdd=2.5 | -7.3049e-05 | -3.2982e-05 | met on the schematic |
+| Output after start-up at full load, typical corner alone | at least 5.76, at most 6.24 | 5.9941 | V | tt | 5.9941 | 5.9941 | met on the schematic |
+| Output after start-up at full load | at least 5.76, at most 6.24 | 5.9941 | V | tt | 5.9941 | 5.9998 | met on the schematic |
+| Lowest output, 0 and 50 uA | at least 5.76 | 5.9683 | V | ss_cold rload=120k | 5.9683 | 5.9839 | met on the schematic |
+| Highest output, 0 and 50 uA | at most 6.24 | 6.0445 | V | ff_hot rload=1e12 | 6.0201 | 6.0445 | met on the schematic |
+| Lowest output under mismatch, 0 and 50 uA | at least 5.76 | 5.9485 | V | tt rload=120k sample 5 | 5.9485 | 5.9976 | met on the schematic |
+| Highest output under mismatch, 0 and 50 uA | at most 6.24 | 6.0507 | V | tt rload=1e12 sample 9 | 6.0061 | 6.0507 | met on the schematic |
+| Output ripple peak to peak, 0 and 50 uA | at most 0.12 | 0.058852 | V | ff_hot rload=120k | 0.039118 | 0.058852 | met on the schematic |
+| Largest switch source or drain above its n-well, regulating | at most 0.3 | 0.15386 | V | ff_hot rload=120k | 0.0041086 | 0.15386 | met on the schematic |
+| Largest switch source or drain above its n-well, start-up at full load | at most 0.3 | 1.4855 | V | ff_hot | 1.4071 | 1.4855 | missed on the schematic |
+| Power efficiency at 2.5 V and 50 uA | at least 30 | 42.601 | % | ss_cold rload=120k vdd=2.5 | 42.601 | 43.722 | met on the schematic |
+| Power efficiency at 2.5 V and 50 uA, typical | at least 40 | 43.722 | % | tt rload=120k vdd=2.5 | 43.722 | 43.722 | met on the schematic (stretch) |
+| Supply current with no load at 3.0 V, 27 C | at most 40 | 21.47 | uA | tt rload=1e12 | 21.47 | 21.47 | met on the schematic |
+| Output current at 6.0 V with regulation off, 2.5 V, slow, -40 C | at least 70 | 97.116 | uA | ss_cold | 97.116 | 97.116 | met on the schematic (stretch) |
+| Enable to inside the output band at full load (model) | at most 100 | 55.751 | us | ss_cold | 21.551 | 55.751 | met on the schematic |
+| Model against transistors, output voltage, regulation off, 2.5 V, 30 uA | at most 4 | 13.244 | % | ss_cold vdd=2.5 | 1.6137 | 13.244 | missed on the schematic |
+| Peak of the last well cell, free-running at 2.5 V and 30 uA | at most 13.5 | 11.08 | V | ff_hot vdd=2.5 | 10.509 | 11.08 | met on the schematic |
+| Change of the transistor output over the last 3 us of the agreement run | at least -20, at most 20 | 49.944 | mV | ss_cold vdd=2.5 | 1.6841 | 49.944 | missed on the schematic |
+| Largest main-switch on-resistance at mid-window, 45 % clock duty | at most 750 | 6074.2 | Ohm | ss_cold | 350.34 | 6074.2 | missed on the schematic |
+| Largest switch terminal above its well, free-running into 6.0 V | at most 0.3 | 0.24127 | V | ff_hot | -0.97609 | 0.24127 | met on the schematic |
+| Largest switch gate drive, free-running into 6.0 V | at most 5.5 | 4.1277 | V | ff_hot | 2.9108 | 4.1277 | met on the schematic |
+| Largest gate voltage of a 5 V pump device with its channel on, start-up | at most 5.5 | 5.1147 | V | tt | 4.9064 | 5.1147 | met on the schematic |
+| Largest gate voltage of a 5 V pump device with its channel on, regulating | at most 5.5 | 4.9619 | V | tt rload=120k | 4.6043 | 4.9619 | met on the schematic |
+| Largest drain to source voltage of a 5 V pump device, regulating | at most 10.5 | 6.1656 | V | ff_hot rload=120k | 4.9843 | 6.1656 | met on the schematic |
+| Largest reverse junction voltage in the pump, regulating | at most 10.5 | 7.7782 | V | ff_hot rload=120k | 7.1651 | 7.7782 | met on the schematic |
+| Largest reverse junction voltage in the pump, start-up | at most 10.5 | 7.8883 | V | ss_cold | 7.7609 | 7.8883 | met on the schematic |
+| Peak of the last well cell, regulating | at most 13.5 | 9.2011 | V | ss_cold rload=120k | 8.888 | 9.2011 | met on the schematic |
+| Largest p+ diffusion above its n-well in the pump, regulating | at most 0.3 | 0.21561 | V | ss_cold rload=1e12 | 0.15386 | 0.21561 | met on the schematic |
+| Largest p+ diffusion above its n-well in the pump, start-up at full load | at most 0.3 | 1.4855 | V | ff_hot | 1.4071 | 1.4855 | missed on the schematic |
+| Largest n+ diffusion below vss in the pump, start-up at full load | at most 0.3 | 0.39356 | V | ff_hot | 0.2379 | 0.39356 | missed on the schematic |
+| Largest n+ diffusion below vss in the pump, regulating | at most 0.3 | 0.15862 | V | ff_hot rload=1e12 | 0.13143 | 0.15862 | met on the schematic |
+| Largest gate voltage of a 5 V pump device with its channel on, free-running at 2.5 V and 30 uA | at most 5.5 | 4.9189 | V | tt vdd=2.5 | 4.8896 | 4.9189 | met on the schematic |
+| Largest drain to source voltage of a 5 V pump device, free-running at 2.5 V and 30 uA | at most 10.5 | 6.6821 | V | ff_hot vdd=2.5 | 6.508 | 6.6821 | met on the schematic |
+| Largest reverse junction voltage in the pump, free-running at 2.5 V and 30 uA | at most 10.5 | 9.1816 | V | ff_hot vdd=2.5 | 9.0075 | 9.1816 | met on the schematic |
+| Largest switch source or drain above its n-well, free-running at 2.5 V and 30 uA | at most 0.3 | 0.0020429 | V | ss_cold vdd=2.5 | 0.0019189 | 0.0020429 | met on the schematic |
+| Largest p+ diffusion above its n-well in the pump, free-running at 2.5 V and 30 uA | at most 0.3 | 0.22194 | V | tt vdd=2.5 | 0.090954 | 0.22194 | met on the schematic |
 | Highest output with en pulsed low every 10 us from the upper trip, no load | at most 6.24 | 6.0496 | V | ff_hot | 6.0496 | 6.0496 | met on the schematic |
+| Output after a re-enable at full load, 40 us after a disable | at least 5.76, at most 6.24 | 5.9944 | V | ss_cold | 5.9944 | 6.0007 | met on the schematic |
+| Largest gate voltage of a 5 V pump device with its channel on, re-enable | at most 5.5 | 5.105 | V | tt | 4.9169 | 5.105 | met on the schematic |
+| Largest reverse junction voltage in the pump, re-enable | at most 10.5 | 7.81 | V | ff_hot | 7.215 | 7.81 | met on the schematic |
+| Largest switch source or drain above its n-well, re-enable | at most 0.3 | 1.1793 | V | ff_hot | 0.60861 | 1.1793 | missed on the schematic |
+| Largest p+ diffusion above its n-well in the pump, re-enable | at most 0.3 | 1.1793 | V | ff_hot | 0.69067 | 1.1793 | missed on the schematic |
+| Largest n+ diffusion below vss in the pump, re-enable | at most 0.3 | 0.26939 | V | ss_cold | 0.17993 | 0.26939 | met on the schematic |
 | Comparator supply current, enabled, 3.0 V | at most 8 | 6.9839 | uA | tt | 6.9839 | 6.9839 | met on the schematic |
 | Comparator supply current with en low | at most 0.1 | 0.0015309 | uA | ff_hot | 9.9673e-05 | 0.0015309 | met on the schematic |
 | Input hysteresis, upper less lower trip point | at least 1.5, at most 2.5 | 2.2179 | mV | ss_cold | 1.9027 | 2.2179 | met on the schematic |
@@ -113,11 +123,11 @@ discharged rail and the three cases of the last design review. Each is listed wi
 | Cycles issued during the comparator sweep | at least 20 | 24 |  | tt | 24 | 24 | met on the schematic |
 | Clock rail level with the battery above it, idle and at 600 uA | at least 2.4, at most 2.6 | 2.5585 | V | ff_hot iload=0 vdd=3.6 | 2.5496 | 2.5585 | met on the schematic |
 | Clock rail level under mismatch, idle | at least 2.4, at most 2.6 | 2.5852 | V | tt iload=0 vdd=3.0 sample 1 | 2.5218 | 2.5852 | met on the schematic |
-| Battery less the mean clock rail while pumping free into 6.0 V, 2.5 V | at most 0.05 | 0.011685 | V | ff_hot vdd=2.5 | 0.007485 | 0.011685 | met on the schematic |
-| Largest fall of the clock rail inside a main-clock pulse, pumping free into 6.0 V | at most 0.2 | 0.18667 | V | ss_cold vdd=3.6 | 0.049806 | 0.18667 | met on the schematic |
+| Battery less the mean clock rail while pumping free into 6.0 V, 2.5 V | at most 0.05 | 0.011607 | V | ff_hot vdd=2.5 | 0.006589 | 0.011607 | met on the schematic |
+| Largest fall of the clock rail inside a main-clock pulse, pumping free into 6.0 V | at most 0.2 | 0.18365 | V | ss_cold vdd=3.6 | 0.044623 | 0.18365 | met on the schematic |
 | From en rising to within 2 % of the final rail level, after 0.5 us disabled | at most 200 | 0 | ns | tt vdd=2.5 | 0 | 0 | met on the schematic |
 | Limiter supply current, enabled, clocks parked, 3.0 V | at most 3 | 2.5591 | uA | tt iload=0 vdd=3.0 | 2.5591 | 2.5591 | met on the schematic |
-| Limiter supply current with en low | at most 0.1 | 0.035095 | uA | ff_hot vdd=3.6 | 0.014589 | 0.035095 | met on the schematic |
+| Limiter supply current with en low | at most 0.1 | 0.034943 | uA | ff_hot vdd=3.6 | 0.01464 | 0.034943 | met on the schematic |
 | Phase margin of the limiter loop with the clock load, idle and at 600 uA | at least 45 | 66.787 | deg | ss_cold iload=0 vdd=3.6 | 66.787 | 82.503 | met on the schematic |
 
 The plots are drawn by `doc/plot_curves.py` from the rawfiles of the same run.
@@ -135,8 +145,9 @@ The plots are drawn by `doc/plot_curves.py` from the rawfiles of the same run.
 | vout | output | 6.0 V | regulated output; the 1 nF hold capacitor and the load are outside the IP |
 
 reg_en low is allowed only while w2 stays under 13.5 V, that is with vbat at 2.6 V or less and at
-least 30 uA of load. At 2.5 V and 30 uA the last well peaks at 11.2 to 11.7 V over the three
-corners (agreement bench of the run above). At 3.6 V with no load the free-running pump would drive it towards
+least 30 uA of load. At 2.5 V and 30 uA the last well peaks at 10.5 to 11.1 V over the three
+corners (agreement bench of the run above), and every 5 V device of the pump stays within the
+stress rows there. At 3.6 V with no load the free-running pump would drive it towards
 vbat plus five clock swings, near 16 V, a hand estimate that was not simulated.
 
 ## Notes for integration
