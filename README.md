@@ -37,16 +37,16 @@ bench the pump chain is simulated from its extraction (Magic, capacitance only),
 limiter, clock generator, comparator and divider from their schematics with junction areas.
 signoff labels every row "on the schematic", because the top level is not drawn.
 
-The whole circuit starts up and regulates at every corner. The output stays within 5.968 to
-6.045 V at 0 and 50 uA (5.949 to 6.051 V over the mismatch samples), and every switch terminal stays within 0.16 V of its well and every p+
-diffusion of the pump within 0.22 V while regulating. Steady ripple is 39 to 59 mV. The
-efficiency at 2.5 V and 50 uA is 42.6 to 43.7 %, and no 5 V device sees more than 5.11 V from gate
-to channel. Start-up at full load from the state of a long
-disable takes 16 to 48 us, but until the output passes about 5.4 V the output cell pins n3, which
-is cell 1's well, under the battery, and the first switches stand up to 1.49 V forward of their
-wells; the same holds at a re-enable after a short disable. Those rows, the switch on-resistance
-at ss_cold, the model's agreement at ss_cold and the limiter's cold start are open, each with its
-cause in `signoff/pending`, and `doc/notes.rst` has the design notes.
+The whole circuit starts up and regulates at every corner. The output stays within 5.968 to 6.045 V
+at 0 and 50 uA (5.949 to 6.051 V over the mismatch samples), and every switch terminal stays within
+0.16 V of its well and every p+ diffusion of the pump within 0.22 V while regulating. Steady ripple
+is 39 to 59 mV. The efficiency at 2.5 V and 50 uA is 42.6 to 43.7 %, and no 5 V device sees more
+than 5.11 V from gate to channel. Start-up at full load from the state of a long disable takes 16 to
+48 us, but until the output passes about 5.4 V the output cell pins n3, which is cell 1's well,
+under the battery, and the first switches stand up to 1.49 V forward of their wells; the same holds
+at a re-enable after a short disable. Those rows, the switch on-resistance at ss_cold, the model's
+agreement at ss_cold and the limiter's cold start are open, each with its cause in
+`signoff/pending`, and `doc/notes.rst` has the design notes.
 
 ![Start-up at the three corners](doc/startup.png)
 
