@@ -315,7 +315,8 @@ numbering.
        0.60 V above cell 3's well at ff_hot with no load at every burst start.
      - blocks ``well_forward``, ``well_pdiff``
      - Fixed. The well cells branch from n3 and continue the chain, and every switch well is
-       tied straight to n3, w1, w2 or w2. The keepers and couplings are gone.
+       tied straight to n3, w1, w2 or w2. The keepers and couplings are gone. In the sign-off
+       run of 45ea226 (extracted pump) the rows read at most 0.15 V and 0.22 V.
      - ``well_forward``, ``well_pdiff``, both loads, three corners
    * - 18: in start-up the output cell pins n3 to the discharged output, so every node taken from
        n3 is low and cells 1 and 2 stand 1.1 V forward until vout passes about 5.7 V.
@@ -343,9 +344,10 @@ numbering.
    * - 26: the unloaded well cells step by their full swing, so cell 3's source sits 2.9 V under its
        well at ss_cold and its on-resistance reads about 2.4 kOhm.
      - degrades capability at ss_cold
-     - Partly fixed. The well-cell capacitors are 0.2 pF, about the node's own capacitance; cell 3
-       reads 1.7 kOhm at ss_cold in the switch bench (2.5 kOhm with 0.5 pF). A larger boost did
-       not help. Capability at ss_cold is 74.4 uA.
+     - Open. The well-cell capacitors are 0.2 pF, about the node's own capacitance. A larger
+       boost and wider switches did not help. In the sign-off run of 45ea226 cell 3 reads
+       6.07 kOhm at ss_cold free-running into 6.0 V, while capability at ss_cold is 97.1 uA and
+       regulation holds the band.
      - ``switch_on_resistance`` (listed), ``capability``
    * - 27: in start-up the well cells' own wells trail, and n3 goes to -1.26 V.
      - blocks the start-up well rows
