@@ -150,6 +150,10 @@ revisions above are superseded by this chain.
   switch's well is tied straight to n3, w1, w2 and w2. In the first regulation runs of this
   chain every main switch stayed within 0.05 to 0.15 V of its well at tt and ff_hot, and the
   worst figures moved to the well cells. The keepers and couplings were removed.
+  The ``well_ahead`` row, the mean of a well below the node two cells ahead, reads exactly 0 with
+  the wells tied to those nodes, so it could not fail and was removed. The ties are checked by
+  LVS of the drawn pump, and the planted layout fault that straps cell 2's well to vout is
+  caught there.
 - The well cells' own well first held the peak of w2 through a device gated by w1. While the
   clocks are parked w1 stands one well swing under w2, so that device stayed on and let the well
   down to w2 (8.04 V against a 10.0 V peak at tt, 120 kOhm). Its gate is now coupled to phi1s,
