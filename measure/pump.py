@@ -113,18 +113,27 @@ def stress(vectors, start, stop, devices=DEVICES):
     return worst
 
 
-def add_stress(result, vectors, start, stop, nplus_start):
-    value, switch, terminal, when = well_forward(vectors, start, stop)
-    result.figures["well_forward_max"] = value
-    result.notes.append(f"worst well_forward_max: {switch} at {terminal}, {when * 1e6:.4f} us")
-
-    value, device, terminal, when = pdiff_forward(vectors, start, stop)
-    result.figures["pdiff_forward_max"] = value
-    result.notes.append(f"worst pdiff_forward_max: {device} at {terminal}, {when * 1e6:.4f} us")
+def add_terminal_figures(result, vectors, start, stop, names):
+    """Well, p+ and stress figures over the window, each printed under names[figure] with its worst."""
+    for figure, find in (("well_forward_max", well_forward), ("pdiff_forward_max", pdiff_forward)):
+        value, device, terminal, when = find(vectors, start, stop)
+        result.figures[names[figure]] = value
+        result.notes.append(f"worst {names[figure]}: {device} at {terminal}, {when * 1e6:.4f} us")
 
     for figure, (value, device, when) in stress(vectors, start, stop).items():
-        result.figures[figure] = value
-        result.notes.append(f"worst {figure}: {device} at {when * 1e6:.4f} us")
+        result.figures[names[figure]] = value
+        result.notes.append(f"worst {names[figure]}: {device} at {when * 1e6:.4f} us")
+
+
+STRESS_NAMES = {name: name for name in ("well_forward_max", "pdiff_forward_max", "stress_vgs_max",
+                                        "stress_vds_max", "stress_junction_max")}
+FREE_NAMES = {"well_forward_max": "free_well_forward_max", "pdiff_forward_max": "free_pdiff_max",
+              "stress_vgs_max": "free_vgs_max", "stress_vds_max": "free_vds_max",
+              "stress_junction_max": "free_junction_max"}
+
+
+def add_stress(result, vectors, start, stop, nplus_start):
+    add_terminal_figures(result, vectors, start, stop, STRESS_NAMES)
 
     value, device, terminal, when = nplus_below(vectors, nplus_start, stop)
     result.figures["nplus_below_max"] = value
@@ -137,18 +146,7 @@ def add_stress(result, vectors, start, stop, nplus_start):
 def free_running(vectors, start, stop):
     """Stress and well figures of the free-running agreement run, named free_..."""
     result = Result()
-    value, switch, terminal, when = well_forward(vectors, start, stop)
-    result.figures["free_well_forward_max"] = value
-    result.notes.append(f"worst free_well_forward_max: {switch} at {terminal}, {when * 1e6:.4f} us")
-
-    value, device, terminal, when = pdiff_forward(vectors, start, stop)
-    result.figures["free_pdiff_max"] = value
-    result.notes.append(f"worst free_pdiff_max: {device} at {terminal}, {when * 1e6:.4f} us")
-
-    for figure, (value, device, when) in stress(vectors, start, stop).items():
-        name = figure.replace("stress_", "free_")
-        result.figures[name] = value
-        result.notes.append(f"worst {name}: {device} at {when * 1e6:.4f} us")
+    add_terminal_figures(result, vectors, start, stop, FREE_NAMES)
     return result
 
 
