@@ -5,7 +5,7 @@
 * switch clock. The pump capacitor's top plate is on b, its bottom plate on the main clock. The
 * well is a port, tied in the chain to the node two cells ahead.
 .subckt pump_cell a b phi phis bg gate well vbat vss
-xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=3.2 as=4.8 pd=21.6 ps=32.4   ; Ron under 750 Ohm at ss_cold
+xms b gate a well sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=3.2 as=4.8 pd=21.6 ps=32.4   ; sized for 750 Ohm at ss_cold from the parked gate; cell 3 misses it under its well on w2
 xmb gate bg b well sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; the gate carries the boost capacitor and must follow b's fall
 xcb gate phis sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF, about 5x the switch gate
 xc1 b phi sky130_fd_pr__cap_mim_m3_1 w=35 l=36
