@@ -316,6 +316,11 @@ Benches
   clone (``signoff/sonrise.toml`` 21.8 minutes for its rows and 7.1 minutes for the planted
   faults), with the same eight rows open as before. The run of cb1e13c took 28.9 minutes and
   gave the same table.
+- With the chain of this revision (more devices in the extracted pump) the whole ``.ci/run`` of
+  commit 67b3a27 took 26.2 minutes on a fresh clone of an otherwise idle machine
+  (``signoff/sonrise.toml`` 20.5 minutes for its rows and 5.2 minutes for the planted faults).
+  The start-up bench took 4.4 to 6.0 minutes and the restart bench 2.8 to 4.0 minutes at a
+  corner in the run of 45ea226, under half of their 20 and 12 minute limits.
 - The agreement run capped its step at 0.2 ns. At 1 ns its transistor run at tt took 2.1 minutes,
   against 8.7 minutes at 0.2 ns in the sign-off run of the previous version, which shared the
   machine with more runs.

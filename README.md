@@ -31,8 +31,10 @@ simulated from its extraction in every bench.
 ## Results
 
 The figures come from one `signoff run signoff/sonrise.toml` of commit 45ea226 on a fresh clone,
-inside a whole `.ci/run` that took about 30 minutes on eight cores, and the table is that run's
-`spec/table.md`. Later commits change comments, documents and `signoff/pending` only. In every
+and the table is that run's `spec/table.md`. The whole `.ci/run` of commit 67b3a27 on a fresh
+clone, whose circuits are the same, took 26.2 minutes on eight cores, ended SIGNOFF OPEN with
+every failing row listed in `signoff/pending`, and gave the same figures for those rows. Later
+commits change comments only. In every
 bench the pump chain is simulated from its extraction (Magic, capacitance only), and the
 limiter, clock generator, comparator and divider from their schematics with junction areas.
 signoff labels every row "on the schematic", because the top level is not drawn.
