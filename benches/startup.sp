@@ -4,7 +4,7 @@ sonrise start-up at full load after a long disable
 
 .param rload=120k
 .param ten=2u
-.param tstop=60u   ; the slow corner is in the band 43 us after enable, and the regulation bench covers the steady state
+.param tstop=60u   ; the slow corner is in the band 47.7 us after enable (sign-off run of 45ea226), and the regulation bench covers the steady state
 
 * SOURCES
 vbattery battery 0 {vdd}
