@@ -7,9 +7,9 @@ tied to the capacitor node two cells ahead, and a bias transistor holds each swi
 gate-drain voltage. Two small well cells continue the chain from its last node (n3), so the nodes
 two cells ahead of the last two switches come from the chain itself. A 5 V
 static CMOS clock generator makes the four phases from one 10 MHz clock, its main clocks swing on a
-rail that a limiter holds at 2.55 V (or at the battery, if lower), and a hysteretic comparator on a
-res_xhigh_po divider skips whole clock cycles to regulate. The pump chain is drawn in Magic and is
-simulated from its extraction in every bench.
+rail that a limiter holds at 2.55 V (or at the battery, if lower) with a steady battery, and a
+hysteretic comparator on a res_xhigh_po divider skips whole clock cycles to regulate. The pump
+chain is drawn in Magic and is simulated from its extraction in every bench.
 
 ```
                     +---------+ vclk
@@ -34,21 +34,21 @@ The figures come from one `signoff run signoff/sonrise.toml` of commit 45ea226 o
 and the table is that run's `spec/table.md`. The whole `.ci/run` of commit 67b3a27 on a fresh
 clone, whose circuits are the same, took 26.2 minutes on eight cores, ended SIGNOFF OPEN with
 every failing row listed in `signoff/pending`, and gave the same figures for those rows. Later
-commits change comments only. In every
+commits change comments and documents only. In every
 bench the pump chain is simulated from its extraction (Magic, capacitance only), and the
 limiter, clock generator, comparator and divider from their schematics with junction areas.
 signoff labels every row "on the schematic", because the top level is not drawn.
 
 The whole circuit starts up and regulates at every corner. The output stays within 5.968 to 6.045 V
-at 0 and 50 uA (5.949 to 6.051 V over the mismatch samples), and every switch terminal stays within
-0.16 V of its well and every p+ diffusion of the pump within 0.22 V while regulating. Steady ripple
-is 39 to 59 mV. The efficiency at 2.5 V and 50 uA is 42.6 to 43.7 %, and no 5 V device sees more
-than 5.11 V from gate to channel. Start-up at full load from the state of a long disable takes 16 to
-48 us, but until the output passes about 5.4 V the output cell pins n3, which is cell 1's well,
-under the battery, and the first switches stand up to 1.49 V forward of their wells; the same holds
-at a re-enable after a short disable. Those rows, the switch on-resistance at ss_cold, the model's
-agreement at ss_cold and the limiter's cold start are open, each with its cause in
-`signoff/pending`, and `doc/notes.rst` has the design notes.
+at 0 and 50 uA (5.949 to 6.051 V over the mismatch samples). With a steady battery, every switch
+terminal stays within 0.16 V of its well and every p+ diffusion of the pump within 0.22 V while
+regulating. Steady ripple is 39 to 59 mV. The efficiency at 2.5 V and 50 uA is 42.6 to 43.7 %, and
+with a steady battery no 5 V device sees more than 5.11 V from gate to channel. Start-up at full
+load from the state of a long disable takes 16 to 48 us, but until the output passes about 5.4 V
+the output cell pins n3, which is cell 1's well, under the battery, and the first switches stand up
+to 1.49 V forward of their wells; the same holds at a re-enable after a short disable. Those rows,
+the switch on-resistance at ss_cold, the model's agreement at ss_cold and the limiter's cold start
+are open, each with its cause in `signoff/pending`, and `doc/notes.rst` has the design notes.
 
 ![Start-up at the three corners](doc/startup.png)
 
@@ -138,7 +138,7 @@ The plots are drawn by `doc/plot_curves.py` from the rawfiles of the same run.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vbat | supply | 2.5 to 3.6 V | battery, supplies every block |
+| vbat | supply | 2.5 to 3.6 V | battery, supplies every block; steady while en is high |
 | vss | supply | 0 V | ground and substrate |
 | clk | input | vbat CMOS | 10 MHz clock, 45 to 55 % duty |
 | en | input | vbat CMOS | high runs the pump; low parks the clocks, resets the decision to skip and turns the comparator off |
@@ -165,10 +165,14 @@ vbat plus five clock swings, near 16 V, a hand estimate that was not simulated.
   up to about 2 V forward of their wells until vout passes about 5.4 V (start-up bench, listed in
   `signoff/pending`).
 - The comparator wakes in 41 to 93 ns (comparison bench of the sign-off run, schematic) and the clock generator skips
-  the first two cycles after enable, so the first burst follows en by about 200 ns.
+  the first two cycles after enable, so, after a short disable while the rail keeps its charge,
+  the first burst follows en by about 200 ns.
 - The limiter's rail capacitor (150 pF) keeps its charge through a short disable, so a re-enable
   pumps at once. After en has been low for long enough to discharge the rail, the first enable
   takes several microseconds to bring the rail up (listed in `signoff/pending`).
+- The battery is taken as steady while en is high. A rise from 2.5 to 3.6 V within 1 us while the
+  pump regulates fails: the clock rail follows the battery for several microseconds, cell 1's
+  switch stands forward of its well, and a bias device's gate goes over 5.5 V.
 - The pump capacitors' bottom plates swing on vclk, which carries the transfer current. The vclk
   net is internal and needs no pin.
 - The model's pump law uses coth(T / (Ron C)), because each transfer joins two pump capacitors in
